@@ -1,0 +1,51 @@
+* hold_feedthrough: 1 GHz, 0.5 Vppd input during a long hold after a real track phase
+.include ../spice/tha.spice
+
+.param vcm=1.5 amp=0.125 ftest=1e9 thold=8n tstop=24n
+.csparam ftest={ftest}
+.csparam thold={thold}
+.csparam tstop={tstop}
+
+* supplies
+Vcc vcc 0 {vdd}
+Vlogic vlogic 0 {vdd_logic}
+Ven en 0 {vdd_logic}
+
+* reference: kit hv PMOS source from its own supply, so its share is counted
+Vrefsup refsup 0 {vdd}
+Vrefgate refbias 0 {vdd}
+Iref_set refg 0 100u
+XMref_diode refg refg refbias refbias sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+XMref iref refg refsup refsup sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+
+* input, 50 ohm per pin
+Vsig_p sig_p 0 sin({vcm} {amp} {ftest})
+Vsig_n sig_n 0 sin({vcm} {-amp} {ftest})
+Rsrc_p sig_p inp 50
+Rsrc_n sig_n inn 50
+
+* clock: track until 5 ns, then hold to the end
+Vclk_p ck_p 0 pwl(0 {vdd-1.75} 5n {vdd-1.75} 5.05n {vdd-2.15})
+Vclk_n ck_n 0 pwl(0 {vdd-2.15} 5n {vdd-2.15} 5.05n {vdd-1.75})
+Rclk_p ck_p clkp 50
+Rclk_n ck_n clkn 50
+
+xdut vcc 0 vlogic inp inn clkp clkn iref en outp outn tha
+Cload_p outp 0 0.5p
+Cload_n outn 0 0.5p
+
+* 10 Gohm on every node lets the operating point converge with HBT self-heating on
+.option method=gear reltol=1e-4 rshunt=1e10
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(inp) v(inn)
+tran 2p 24.5n 0 2p
+wrdata feedthrough.txt v(outp) v(outn) v(inp) v(inn)
+set numdgt=12
+print ftest > feedthrough.params
+echo "t_hold_start $&thold" >> feedthrough.params
+echo "t_hold_stop $&tstop" >> feedthrough.params
+rusage time > cputime.txt
+.endc
+.end

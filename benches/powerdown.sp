@@ -1,0 +1,48 @@
+* powerdown: supply current with en low, clock and input running
+.include ../spice/tha.spice
+
+.param vcm=1.5 amp=0.125 fin=15.625e6 twin=100n tstop=200n
+.csparam twin={twin}
+.csparam tstop={tstop}
+
+* supplies, en held low
+Vcc vcc 0 {vdd}
+Vlogic vlogic 0 {vdd_logic}
+Ven en 0 0
+
+* reference: kit hv PMOS source from its own supply, so its share is counted
+Vrefsup refsup 0 {vdd}
+Vrefgate refbias 0 {vdd}
+Iref_set refg 0 100u
+XMref_diode refg refg refbias refbias sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+XMref iref refg refsup refsup sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+
+* input, 50 ohm per pin
+Vsig_p sig_p 0 sin({vcm} {amp} {fin})
+Vsig_n sig_n 0 sin({vcm} {-amp} {fin})
+Rsrc_p sig_p inp 50
+Rsrc_n sig_n inn 50
+
+* clock: 100 MHz, 30 ps 20-80 % edges (50 ps 0-100 %), clkp high is track
+Vclk_p ck_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n)
+Vclk_n ck_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n)
+Rclk_p ck_p clkp 50
+Rclk_n ck_n clkn 50
+
+xdut vcc 0 vlogic inp inn clkp clkn iref en outp outn tha
+Cload_p outp 0 0.5p
+Cload_n outn 0 0.5p
+
+* 10 Gohm on every node lets the operating point converge with HBT self-heating on
+.option method=gear reltol=1e-4 rshunt=1e10
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vcc) i(vlogic) i(vrefsup)
+tran 10p 200n 0 20p
+wrdata powerdown.txt i(vcc) i(vlogic) i(vrefsup)
+echo "t_start $&twin" > powerdown.params
+echo "t_stop $&tstop" >> powerdown.params
+rusage time > cputime.txt
+.endc
+.end

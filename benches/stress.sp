@@ -1,0 +1,45 @@
+* stress: power-down, wake in track and in hold, then a 1 Vppd 1 GHz overdrive
+.include ../spice/tha.spice
+
+.param vcm=1.5
+
+* supplies: power-down until 30 ns (wake in track), again 70 to 107 ns (wake in hold)
+Vcc vcc 0 {vdd}
+Vlogic vlogic 0 {vdd_logic}
+Ven en 0 pwl(0 0 30n 0 30.05n {vdd_logic} 70n {vdd_logic} 70.05n 0 107n 0 107.05n {vdd_logic})
+
+* reference: kit hv PMOS source from its own supply, so its share is counted
+Vrefsup refsup 0 {vdd}
+Vrefgate refbias 0 {vdd}
+Iref_set refg 0 100u
+XMref_diode refg refg refbias refbias sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+XMref iref refg refsup refsup sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
+
+* input: 200 mV differential DC, then from 150 ns a 1 Vppd 1 GHz sine
+Vdc_p dc_p 0 pwl(0 {vcm+0.1} 140n {vcm+0.1} 145n {vcm})
+Vdc_n dc_n 0 pwl(0 {vcm-0.1} 140n {vcm-0.1} 145n {vcm})
+Vsig_p sig_p dc_p sin(0 0.25 1e9 150n)
+Vsig_n sig_n dc_n sin(0 -0.25 1e9 150n)
+Rsrc_p sig_p inp 50
+Rsrc_n sig_n inn 50
+
+* clock: 100 MHz, 30 ps 20-80 % edges (50 ps 0-100 %), clkp high is track
+Vclk_p ck_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n)
+Vclk_n ck_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n)
+Rclk_p ck_p clkp 50
+Rclk_n ck_n clkn 50
+
+xdut vcc 0 vlogic inp inn clkp clkn iref en outp outn tha
+Cload_p outp 0 0.5p
+Cload_n outn 0 0.5p
+
+* 10 Gohm on every node lets the operating point converge with HBT self-heating on
+.option method=gear reltol=1e-4 rshunt=1e10 warn=1
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 200n 0 5p
+wrdata stress.txt all
+rusage time > cputime.txt
+.endc
+.end

@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed twice before any circuit was designed, by reading and hand
+calculation only. This table keeps every fault that held for the plan, with the change
+it caused and the test that now covers it. A status names the run that produced it, and
+all figures so far come from schematic simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - R1
+     - At 105 C, 3.135 V and 1.55 V common mode, in hold at the signal peak, two
+       stacked npn13G2 do not fit under ``b``, and a plain hv NMOS cascode wide enough
+       to fit loads ``b`` with up to 0.23 pF, so the bandwidth falls to 3 GHz.
+     - serious
+     - The cascode is an npn13G2v (Nx = 2, le = 5 um). Its base ``vcasn`` comes from a
+       replica diode and a resistor stacked on the midpoint of the degeneration
+       resistor, so the pair's Vce follows the common mode and temperature. The lower
+       buffer gain (0.6) and hold step (0.5 V) also give more room.
+     - ``track_ac`` at every corner; ``make optable`` prints the pair's and the
+       cascode's Vce and Vbc at tt, ss, ff and 105 C at 3.135 V.
+   * - R2
+     - A resistor level shift into the dummy's base lags 20 to 25 degrees at 1 GHz,
+       and the dummy sits deeper than the follower in hold, so feedthrough reaches
+       -47 dB.
+     - serious
+     - Each dummy base is driven by an npn13G2v follower from the opposite ``b``. The
+       dummy has 9 units against the follower's 8, for its lower junction capacitance
+       in hold, and both are split into matched instances.
+     - ``hold_feedthrough`` at every corner and ``feedthrough_mismatch``.
+   * - R3
+     - An npn-driven ``vcf`` at vcc - 0.35 V forward-biases the follower's
+       base-collector junction at the positive peak, and its load switches between
+       phases.
+     - serious
+     - ``R_L`` and the followers' collectors both hang from ``vcf``, a 13 ohm rppd
+       from vcc that carries a constant 15.8 mA.
+     - ``make optable`` (follower Vce and Vbc in track and hold); ``stress`` at every
+       corner.
+   * - R4
+     - On wake-up the hold nodes sit near vcc - 0.3 V, so ``Qt`` would conduct with
+       over 2 V across it, and floating switch emitters exceed 1.6 V even in
+       power-down.
+     - serious
+     - In power-down a weak keeper holds the switch emitters and ``vcasn`` near
+       vcc - 1.45 V. On wake the rails and input stage start first, gated 0.85 mA sinks
+       pull each hold node to b - Vbe, and the switch tails start about 20 ns later.
+     - ``stress`` releases power-down once in track and once in hold, at every corner.
+   * - R5
+     - A clock running in sleep toggles nine flops and draws about 21 uA at ff.
+     - serious
+     - ``en`` follows ``wake`` without the clock, and the clock is gated off while
+       ``wake`` is low.
+     - Not built yet: the control logic is pending. ``powerdown`` runs with the
+       clock pins toggling and ``en`` driven low through the level shifter.
+   * - R6
+     - ngspice's own SOA check stops at 1.6 V reverse Vbe and 5.1 V Vbc, so a 1.2 V
+       reverse Vbe at 105 C passes unseen.
+     - serious
+     - ``stress`` also counts every HBT whose reverse Vbe exceeds 1.0 V or whose Vcb
+       exceeds 3.8 V at any saved instant.
+     - ``stress`` at every corner; the unit test with a 1.2 V reverse Vbe passes.
+   * - R7
+     - At ff the hold edge on falling inputs and the cascode node leave about 1 dB of
+       THD margin.
+     - minor
+     - 4.5 mA switch current, a light ``b`` node, THD kept per corner.
+     - ``capture`` at every corner.
+   * - R8
+     - The split tails put their noise straight across the pair (0.7 to 0.9 mV), and
+       the 10 % HBT area mismatch gives a 2 to 3 mV pedestal.
+     - minor
+     - Budgets corrected. ``noise`` lists the largest contributors, and ``pedestal``
+       runs its mismatch samples.
+     - ``noise`` and ``pedestal`` at every corner (stretch rows).
+   * - R9
+     - The main batch is 80 to 110 CPU minutes, and control logic on transistors in
+       every deck would multiply it.
+     - minor
+     - Only ``wake``, ``powerdown`` and ``stress`` are to include the control logic.
+     - CI prints each bench's CPU time and the run's wall time.
+   * - R10
+     - Rail-driven hv gates hold 3.465 V against a 3.3 V rating.
+     - minor
+     - Every rail-driven hv device is drawn at L = 0.6 um (NMOS) or 0.5 um (PMOS).
+     - ``stress`` prints the largest hv |Vgs| (``hv_vgs_max``).
+   * - S1
+     - After a first wake the gated clock stops with the synchroniser at 1 and the
+       counter at 0, so on the next wake ``ready`` rises at once.
+     - serious
+     - The synchroniser, counter and ``ready`` must clear asynchronously whenever
+       ``wake`` or ``rst_n`` is low, and the logic bench must check a second wake
+       without a reset between.
+     - Not built yet: the control logic is pending with this rule.
+   * - S2
+     - The dummy drive followers sit at about 2 V Vce in every hold phase, over the
+       npn13G2 limit.
+     - serious
+     - The drive followers are npn13G2v (limit 2.2 V), fed from ``vcf``.
+     - ``stress`` (the kit's Vce check uses each device's own limit); ``make optable``.
+   * - S3
+     - With a buffer gain of 1 and a 0.6 V hold step, a 1 Vppd overdrive puts the
+       follower at 1.67 V Vce when cold and the dummy at 1.1 V reverse Vbe.
+     - serious
+     - Gain about 0.6 (111 ohm ``R_L``, 2 x 164 ohm ``R_E``) and a 0.5 V hold step.
+     - ``stress`` with its 1 Vppd 1 GHz overdrive.

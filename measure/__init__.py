@@ -1,0 +1,1 @@
+"""Measurements that turn the testbench data files into sign-off figures."""

@@ -1,0 +1,89 @@
+"""Safe-operating-area checks of the HBTs and high-voltage MOS devices."""
+
+import re
+from dataclasses import dataclass
+
+import numpy as np
+
+from measure.data import MeasureError
+
+HBT_CELLS = {"npn13g2", "npn13g2v", "npn13g2l"}
+HV_MOS_CELLS = {"sg13_hv_nmos", "sg13_hv_pmos"}
+REVERSE_VBE_LIMIT = 1.0
+VCB_LIMIT = 3.8
+
+# ngspice prints "Instance: <name> Model: <model> [Time: <t>] <what> has exceeded <Limit>=<value>"
+WARNING = re.compile(
+    r"^instance:\s*(?P<instance>\S+)\s+model:\s*\S+\s+(?:time:\s*(?P<time>\S+)\s+)?"
+    r"(?P<value>.*?)\s*\bhas exceeded\s+(?P<limit>\w+)\s*=\s*\S+.*$", re.IGNORECASE)
+
+
+def log_warnings(path):
+    """First warning for each instance and kind of limit in an ngspice log, as text."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing in {path.parent}")
+    warnings = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        text = line.strip()
+        if not (text.lower().startswith("instance:") or "has exceeded" in text.lower()):
+            continue
+        match = WARNING.match(text)
+        if not match:
+            raise MeasureError(f"{path.name} line {number} is an SOA line that cannot be read: {text}")
+        key = (match["instance"].lower(), match["limit"].lower())
+        when = f" at {match['time']} s" if match["time"] else ""
+        warnings.setdefault(key, match["value"].replace("=", " ") + when)
+    return warnings
+
+
+class NodeVoltages:
+    """Node voltages of the stress run by flat node name."""
+
+    def __init__(self, table):
+        self.table = table
+
+    def __call__(self, node, device):
+        if node == "0":
+            return np.zeros(len(self.table))
+        if not self.table.has(node):
+            raise MeasureError(f"{self.table.path.name} has no voltage of node {node} "
+                               f"({device.path}, {device.cell})")
+        return self.table.column(node)
+
+
+@dataclass
+class HbtStress:
+    device: object
+    reverse_vbe: float
+    vcb: float
+
+    @property
+    def violates(self):
+        return self.reverse_vbe > REVERSE_VBE_LIMIT or self.vcb > VCB_LIMIT
+
+
+def hbt_stress(devices, voltage):
+    """Largest reverse Vbe and Vcb of every HBT over the run."""
+    result = []
+    for device in devices:
+        if device.cell not in HBT_CELLS:
+            continue
+        if len(device.nodes) != 4:
+            raise MeasureError(f"{device.path} has {len(device.nodes)} nodes, {device.cell} has 4")
+        collector, base, emitter = (voltage(node, device) for node in device.nodes[:3])
+        result.append(HbtStress(device, float(np.max(emitter - base)),
+                                float(np.max(collector - base))))
+    return result
+
+
+def hv_gate_source(devices, voltage):
+    """Largest |Vg - Vs| of each high-voltage MOS device over the run."""
+    result = {}
+    for device in devices:
+        if device.cell not in HV_MOS_CELLS:
+            continue
+        if len(device.nodes) != 4:
+            raise MeasureError(f"{device.path} has {len(device.nodes)} nodes, {device.cell} has 4")
+        gate, source = (voltage(node, device) for node in device.nodes[1:3])
+        result[device.path] = float(np.max(np.abs(gate - source)))
+    return result

@@ -1,0 +1,39 @@
+"""Wake-up error of the first sample after a power-down release."""
+
+import sys
+
+import numpy as np
+
+from measure.cli import Report, main
+from measure.data import MeasureError, read_params, read_table
+from measure.sampling import TIME_SLACK, output_samples
+
+WAKE_DELAY = 50e-9
+
+
+def measure(folder):
+    table = read_table(folder / "wake.txt")
+    params = read_params(folder / "wake.params")
+    release = params.number("t_release")
+    settled = params.number("t_settled")
+
+    instants, values = output_samples(table)
+    later = np.flatnonzero(instants >= release + WAKE_DELAY - TIME_SLACK)
+    if later.size == 0:
+        raise MeasureError("no sample 50 ns or more after t_release")
+    first = later[0]
+    last = instants.size - 1
+    if instants[last] < settled - TIME_SLACK:
+        raise MeasureError(f"the last sample ({instants[last]:.4g} s) comes before t_settled")
+    if last == first:
+        raise MeasureError("the first sample after wake-up is also the last one in wake.txt")
+
+    report = Report()
+    report.figures["wake_error_mv"] = 1e3 * abs(values[first] - values[last])
+    report.notes.append(f"first sample {1e3 * values[first]:.4f} mV at {instants[first] * 1e9:.3f} ns")
+    report.notes.append(f"settled sample {1e3 * values[last]:.4f} mV at {instants[last] * 1e9:.3f} ns")
+    return report
+
+
+if __name__ == "__main__":
+    sys.exit(main("wake", measure))

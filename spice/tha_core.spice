@@ -1,0 +1,35 @@
+* tha_core: switched emitter followers, cross-coupled dummies, switch pairs and hold capacitors
+.subckt tha_core vcf vhc vee b_p b_n d_p d_n clkp clkn tail_sp tail_sn h_p h_n
+
+* followers, two matched halves each
+XQf_p1 vcf b_p h_p vee npn13G2 Nx=4           ; 2.25 mA each in track
+XQf_p2 vcf b_p h_p vee npn13G2 Nx=4
+XQf_n1 vcf b_n h_n vee npn13G2 Nx=4
+XQf_n2 vcf b_n h_n vee npn13G2 Nx=4
+
+* dummies, driven from the opposite side
+* 9 units against the follower's 8: the dummy sits reverse biased in hold, with
+* about 11 % less junction capacitance than the follower
+XQd_p1 vcf d_n h_p vee npn13G2 Nx=3
+XQd_p2 vcf d_n h_p vee npn13G2 Nx=3
+XQd_p3 vcf d_n h_p vee npn13G2 Nx=3
+XQd_n1 vcf d_p h_n vee npn13G2 Nx=3
+XQd_n2 vcf d_p h_n vee npn13G2 Nx=3
+XQd_n3 vcf d_p h_n vee npn13G2 Nx=3
+
+* switch pairs: clkp high is track
+* Self-heating is off in the switches only. With it on, the operating point at
+* 105 C stalls in ngspice, and a current switch's Vbe never reaches the held value.
+XQt_p h_p clkp tail_sp vee npn13G2 Nx=4 selft=0  ; 4.5 mA
+XQh_p hc_p clkn tail_sp vee npn13G2 Nx=4 selft=0
+XQhc_p b_p vhc hc_p vee npn13G2 Nx=4          ; keeps Qh under 1.6 V when cold
+XQt_n h_n clkp tail_sn vee npn13G2 Nx=4 selft=0
+XQh_n hc_n clkn tail_sn vee npn13G2 Nx=4 selft=0
+XQhc_n b_n vhc hc_n vee npn13G2 Nx=4
+
+* hold capacitors, 1 pF a side in two units
+XCh_p1 h_p vee cap_cmim w=18.2u l=18.2u
+XCh_p2 h_p vee cap_cmim w=18.2u l=18.2u
+XCh_n1 h_n vee cap_cmim w=18.2u l=18.2u
+XCh_n2 h_n vee cap_cmim w=18.2u l=18.2u
+.ends tha_core

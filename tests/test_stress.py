@@ -1,0 +1,129 @@
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import stress
+from measure.data import MeasureError
+from measure.netlist import flatten, read_netlist
+from measure.soa import log_warnings
+
+CASES = Path(__file__).parent / "cases"
+
+# The case deck was run through ngspice-45 with the PDK, and run.log is its output
+# unchanged. ngspice_soa_kinds.log is the output of ngspice_soa_kinds.sp with the
+# repeated warnings cut down to two for each instance and limit.
+
+
+def write_nodes(folder, nodes):
+    columns = {"time": np.arange(4) * 1e-9, **{f"v({name})": values for name, values in nodes.items()}}
+    np.savetxt(folder / "stress.txt", np.column_stack(list(columns.values())), fmt="%.6e",
+               header=" ".join(columns), comments="")
+
+
+def case_run(folder, **changes):
+    for name in ("run.sp", "cells.spice", "run.log"):
+        shutil.copy(CASES / "stress" / name, folder)
+    nodes = {"vcc": [0, 2.5, 2.5, 0.5], "bias": [0.8] * 4, "em": [0, 0, 2.0, 0],
+             "x1.mid": [0, 1.7, 1.7, 0], "x1.gate": [0.5] * 4}
+    nodes.update(changes)
+    write_nodes(folder, {name: values for name, values in nodes.items() if values is not None})
+
+
+def test_case_netlist_flattens_like_ngspice(tmp_path):
+    case_run(tmp_path)
+    devices = flatten(read_netlist(tmp_path / "run.sp", tmp_path))
+    assert [(device.path, device.cell, device.nodes) for device in devices] == [
+        ("x1.xcore.xqf_p", "npn13g2", ["vcc", "bias", "x1.mid", "0"]),
+        ("x1.xq2", "npn13g2v", ["vcc", "bias", "em", "0"]),
+        ("x1.xmsw", "sg13_hv_nmos", ["em", "x1.gate", "x1.mid", "0"]),
+    ]
+
+
+@pytest.mark.parametrize("changes, count", [
+    ({}, 2),
+    ({"em": [0, 0, 1.8, 0]}, 1),
+    ({"vcc": [0, 4.7, 2.5, 0.5]}, 3),
+])
+def test_soa_count(tmp_path, changes, count):
+    # reverse Vbe of x1.xq2 is 1.2 V, and 4.7 V on vcc puts 3.9 V across both collector-base junctions
+    case_run(tmp_path, **changes)
+    report = stress.measure(tmp_path)
+    assert report.figures["soa_violations"] == count
+    assert report.figures["hv_vgs_max"] == pytest.approx(1.2)
+
+
+def test_warning_kinds_are_counted_once_per_instance():
+    warnings = log_warnings(CASES / "ngspice_soa_kinds.log")
+    assert sorted(warnings) == [
+        ("q.x1.qnpn13g2", "vbc_max"), ("q.x1.qnpn13g2", "vbe_max"), ("q.x1.qnpn13g2", "vce_max"),
+        ("q.xq2.qnpn13g2v", "vbe_max"), ("q.xq2.qnpn13g2v", "vce_max")]
+    assert warnings[("q.x1.qnpn13g2", "vce_max")] == "|Vce| 1.607 at 6.428e-10 s"
+
+
+def edit(path, old, new):
+    path.write_text(path.read_text().replace(old, new))
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda folder: case_run(folder, **{"x1.mid": None}), "node x1.mid"),
+    (lambda folder: (folder / "run.log").unlink(), "run.log is missing"),
+    (lambda folder: (folder / "cells.spice").unlink(), "cells.spice is missing"),
+    (lambda folder: edit(folder / "run.log", "Vce_max=1.6", "Vce_max"), "cannot be read"),
+    (lambda folder: edit(folder / "run.sp", "warn=1", "warn=0"), "warn=1"),
+])
+def test_stress_failures(tmp_path, damage, message):
+    case_run(tmp_path)
+    damage(tmp_path)
+    with pytest.raises(MeasureError, match=message):
+        stress.measure(tmp_path)
+
+
+DECK = """hv gate stress
+.lib /nonexistent/cornerMOShv.lib mos_tt
+.include /nonexistent/models.spice
+.include cells.spice
+.global vee
+.options
++ warn = 1 ; soa checks on
+XM1 d g1 s1 vee sg13_hv_pmos w = 1u l=0.45u ng=1
+xm2 d g2 s2 VEE SG13_HV_NMOS w=1u l=0.45u ng=1
+Xbuf d g1 e Cell
+.control
+run
+.endc
+.end
+"""
+
+CELLS = """* one HBT
+.subckt cell c b e params: nx=1
+XQ c b inner gnd npn13G2 Nx={nx}
+R1 inner e 1k
+.ends
+"""
+
+
+@pytest.mark.parametrize("first, second", [(2.0, 3.1), (3.1, 2.0)])
+def test_hv_gate_source_worst_device(tmp_path, first, second):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "run.log").write_text("no warnings\n")
+    write_nodes(tmp_path, {"d": [3.0] * 4, "vee": [0.0] * 4, "g1": [0, first, 0, 0], "s1": [0.0] * 4,
+                           "g2": [0.0] * 4, "s2": [0, 0, 0, second], "xbuf.inner": [0.0] * 4})
+    devices = flatten(read_netlist(tmp_path / "run.sp", tmp_path))
+    assert [(device.path, device.nodes) for device in devices] == [
+        ("xm1", ["d", "g1", "s1", "vee"]), ("xm2", ["d", "g2", "s2", "vee"]),
+        ("xbuf.xq", ["d", "g1", "xbuf.inner", "0"])]
+    report = stress.measure(tmp_path)
+    assert report.figures["hv_vgs_max"] == pytest.approx(3.1)
+    assert report.figures["soa_violations"] == 0
+
+
+def test_include_outside_run_folder_fails(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.sp").write_text(DECK.replace("cells.spice", "../cells.spice"))
+    (tmp_path / "cells.spice").write_text(CELLS)
+    with pytest.raises(MeasureError, match="outside the run folder"):
+        read_netlist(folder / "run.sp", folder)
