@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed twice before any circuit was designed, by reading and hand
 calculation only. This table keeps every fault that held for the plan, with the change
-it caused and the test that now covers it. A status names the run that produced it, and
-all figures so far come from schematic simulations.
+it caused and the test that now covers it. The statuses come from the sign-off run made
+before this commit and from ``make optable``, all on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +24,9 @@ all figures so far come from schematic simulations.
        replica diode and a resistor stacked on the midpoint of the degeneration
        resistor, so the pair's Vce follows the common mode and temperature. The lower
        buffer gain (0.6) and hold step (0.5 V) also give more room.
-     - ``track_ac`` at every corner; ``make optable`` prints the pair's and the
-       cascode's Vce and Vbc at tt, ss, ff and 105 C at 3.135 V.
+     - ``track_ac`` at every corner: 9.45 GHz worst (ss), met. ``make optable``
+       prints the pair's and the cascode's Vce and Vbc at tt, ss, ff and 105 C at
+       3.135 V: the pair keeps 0.61 to 0.67 V at common mode.
    * - R2
      - A resistor level shift into the dummy's base lags 20 to 25 degrees at 1 GHz,
        and the dummy sits deeper than the follower in hold, so feedthrough reaches
@@ -34,7 +35,8 @@ all figures so far come from schematic simulations.
      - Each dummy base is driven by an npn13G2v follower from the opposite ``b``. The
        dummy has 9 units against the follower's 8, for its lower junction capacitance
        in hold, and both are split into matched instances.
-     - ``hold_feedthrough`` at every corner and ``feedthrough_mismatch``.
+     - ``hold_feedthrough`` at every corner: -68.7 dB worst (ss), met;
+       ``feedthrough_mismatch``: -61.7 dB worst of 5 samples, met.
    * - R3
      - An npn-driven ``vcf`` at vcc - 0.35 V forward-biases the follower's
        base-collector junction at the positive peak, and its load switches between
@@ -42,8 +44,8 @@ all figures so far come from schematic simulations.
      - serious
      - ``R_L`` and the followers' collectors both hang from ``vcf``, a 13 ohm rppd
        from vcc that carries a constant 15.8 mA.
-     - ``make optable`` (follower Vce and Vbc in track and hold); ``stress`` at every
-       corner.
+     - ``make optable``: follower Vce 1.07 to 1.25 V and Vbc -0.29 to -0.36 V in
+       track over the corners. ``stress`` at every corner shows no follower warning.
    * - R4
      - On wake-up the hold nodes sit near vcc - 0.3 V, so ``Qt`` would conduct with
        over 2 V across it, and floating switch emitters exceed 1.6 V even in
@@ -52,7 +54,9 @@ all figures so far come from schematic simulations.
      - In power-down a weak keeper holds the switch emitters and ``vcasn`` near
        vcc - 1.45 V. On wake the rails and input stage start first, gated 0.85 mA sinks
        pull each hold node to b - Vbe, and the switch tails start about 20 ns later.
-     - ``stress`` releases power-down once in track and once in hold, at every corner.
+     - ``stress`` releases power-down once in track and once in hold, at every corner:
+       still two warnings a corner (input-pair tails at 1.600 to 1.603 V during a
+       wake at tt and ff, input cascodes at 2.26 V in power-down at ss), pending.
    * - R5
      - A clock running in sleep toggles nine flops and draws about 21 uA at ff.
      - serious
@@ -66,31 +70,35 @@ all figures so far come from schematic simulations.
      - serious
      - ``stress`` also counts every HBT whose reverse Vbe exceeds 1.0 V or whose Vcb
        exceeds 3.8 V at any saved instant.
-     - ``stress`` at every corner; the unit test with a 1.2 V reverse Vbe passes.
+     - ``stress`` at every corner counts none over these limits; the unit test with a
+       1.2 V reverse Vbe passes.
    * - R7
      - At ff the hold edge on falling inputs and the cascode node leave about 1 dB of
        THD margin.
      - minor
      - 4.5 mA switch current, a light ``b`` node, THD kept per corner.
-     - ``capture`` at every corner.
+     - ``capture`` at every corner: -53.99 dBc worst (ff), met.
    * - R8
      - The split tails put their noise straight across the pair (0.7 to 0.9 mV), and
        the 10 % HBT area mismatch gives a 2 to 3 mV pedestal.
      - minor
      - Budgets corrected. ``noise`` lists the largest contributors, and ``pedestal``
        runs its mismatch samples.
-     - ``noise`` and ``pedestal`` at every corner (stretch rows).
+     - ``noise``: 281 uV worst (ff), met. ``pedestal``: 8.58 mV worst of 10 mismatch
+       samples, missed (stretch rows).
    * - R9
      - The main batch is 80 to 110 CPU minutes, and control logic on transistors in
        every deck would multiply it.
      - minor
      - Only ``wake``, ``powerdown`` and ``stress`` are to include the control logic.
-     - CI prints each bench's CPU time and the run's wall time.
+     - CI prints each bench's CPU time and the run's wall time: 96 CPU minutes in
+       about 13 minutes on 8 cores.
    * - R10
      - Rail-driven hv gates hold 3.465 V against a 3.3 V rating.
      - minor
      - Every rail-driven hv device is drawn at L = 0.6 um (NMOS) or 0.5 um (PMOS).
-     - ``stress`` prints the largest hv |Vgs| (``hv_vgs_max``).
+     - ``stress`` prints the largest hv |Vgs| (``hv_vgs_max``): 3.53 V at ff, an edge
+       overshoot in the enable delay chain.
    * - S1
      - After a first wake the gated clock stops with the synchroniser at 1 and the
        counter at 0, so on the next wake ``ready`` rises at once.
@@ -104,10 +112,12 @@ all figures so far come from schematic simulations.
        npn13G2 limit.
      - serious
      - The drive followers are npn13G2v (limit 2.2 V), fed from ``vcf``.
-     - ``stress`` (the kit's Vce check uses each device's own limit); ``make optable``.
+     - ``stress``: the drive followers reach 1.90 V Vce at ss against their 2.2 V
+       limit, with no warning. ``make optable`` shows 1.74 V in a static hold at ss.
    * - S3
      - With a buffer gain of 1 and a 0.6 V hold step, a 1 Vppd overdrive puts the
        follower at 1.67 V Vce when cold and the dummy at 1.1 V reverse Vbe.
      - serious
      - Gain about 0.6 (111 ohm ``R_L``, 2 x 164 ohm ``R_E``) and a 0.5 V hold step.
-     - ``stress`` with its 1 Vppd 1 GHz overdrive.
+     - ``stress`` with its 1 Vppd 1 GHz overdrive: followers reach 1.41 V Vce and the
+       dummies 0.71 V reverse Vbe at worst (ss).
