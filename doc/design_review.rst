@@ -97,8 +97,8 @@ before this commit and from ``make optable``, all on the schematic.
      - Rail-driven hv gates hold 3.465 V against a 3.3 V rating.
      - minor
      - Every rail-driven hv device is drawn at L = 0.6 um (NMOS) or 0.5 um (PMOS).
-     - ``stress`` prints the largest hv |Vgs| (``hv_vgs_max``): 3.53 V at ff, an edge
-       overshoot in the enable delay chain.
+     - ``stress`` prints the largest hv |Vgs| (``hv_vgs_max``): 3.53 V at ff, on the level
+       shifter's buffer NMOS ``xmbufn``.
    * - S1
      - After a first wake the gated clock stops with the synchroniser at 1 and the
        counter at 0, so on the next wake ``ready`` rises at once.
