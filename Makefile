@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.python-deps
 
-.PHONY: all check test signoff capture optable clean
+.PHONY: all check test signoff layout picture capture optable clean
 
 all: check
 
@@ -17,7 +17,7 @@ $(STAMP): requirements.txt
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP)
+signoff: $(STAMP) layout
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -28,6 +28,26 @@ signoff: $(STAMP)
 	done
 
 check: test signoff
+
+# drawn core: kit PCells one at a time, then Magic places and wires them
+PYTHON_EXE ?= python3
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+DEVICE_GDS := $(addprefix $(LAYOUT_DIR)/,$(addsuffix .gds,npn13G2_x4 npn13G2_x3 cmim_18p2))
+
+layout: $(LAYOUT_DIR)/tha_core.gds
+
+$(DEVICE_GDS): $(LAYOUT_DIR)/%.gds: layout/devices.py
+	mkdir -p $(LAYOUT_DIR)
+	$(PYTHON_EXE) layout/devices.py $* $@
+
+# Magic never stops on a script error, so the old GDS goes first and its absence fails the build
+$(LAYOUT_DIR)/tha_core.gds: layout/tha_core.tcl $(DEVICE_GDS)
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tha_core.tcl < /dev/null > $(LAYOUT_DIR)/tha_core.log 2>&1
+	@grep "magic drc" $(LAYOUT_DIR)/tha_core.log
+	@test -s $@ || { tail -20 $(LAYOUT_DIR)/tha_core.log; echo "no $@"; exit 1; }
 
 # whole circuit at the typical corner, both input frequencies
 capture: $(STAMP)
