@@ -49,6 +49,10 @@ $(LAYOUT_DIR)/tha_core.gds: layout/tha_core.tcl $(DEVICE_GDS)
 	@grep "magic drc" $(LAYOUT_DIR)/tha_core.log
 	@test -s $@ || { tail -20 $(LAYOUT_DIR)/tha_core.log; echo "no $@"; exit 1; }
 
+# picture of the drawn core for the documents, committed with its script
+picture: layout
+	klayout -zz -r doc/layout_picture.py
+
 # whole circuit at the typical corner, both input frequencies
 capture: $(STAMP)
 	$(SIGNOFF) sim signoff/tha.toml capture --corner tt

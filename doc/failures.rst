@@ -83,3 +83,21 @@ The pedestal over 10 mismatch samples at tt (a stretch row) was 4.98 mV worst be
 0.4 pF tail caps went in and self-heating was turned off in the switches, and 8.58 mV
 after. The two changes have not been separated yet. The nominal pedestal is well under
 3 mV, so the spread comes from mismatch between the two switch pairs.
+
+Substrate ties refused by the kit's DRC
+---------------------------------------
+
+The first drawn core had its substrate ties painted as a bare 0.5 um strip of Magic's
+``ptapc`` contact. Magic's own rules passed it, but the kit's KLayout deck found 688
+contacts with too little Activ (Cnt.c, 0.07 um) and too little pSD (Cnt.g2, 0.09 um)
+around them. Each tie now has a 0.9 um ``ptap`` diffusion under the 0.5 um contact
+strip, and the deck finds nothing (``signoff run signoff/tha_core.toml --only drc,lvs``).
+
+Collector pads under the Metal2 area rule
+-----------------------------------------
+
+The via pads that land on a collector bar (the track switch onto ``h``, the hold switch
+onto ``hc``) were 0.46 um by 0.26 um of Metal2, under the 0.144 um2 minimum area (M2.d),
+and Magic's check stopped the GDS from being written. They are now 0.6 um long. They
+keep the bar's height, because a taller pad would come within 0.21 um of the emitter's
+Metal2.
