@@ -36,8 +36,8 @@ set track(d) {4.6 5.4}
 
 # nets of each half
 array set net {
-    -1,b b_p  -1,d d_n  -1,h h_p  -1,tail tail_sp  -1,hc hc_p
-     1,b b_n   1,d d_p   1,h h_n   1,tail tail_sn   1,hc hc_n
+    -1,b b_p  -1,h h_p  -1,tail tail_sp
+     1,b b_n   1,h h_n   1,tail tail_sn
 }
 
 # rows, top to bottom: follower and dummy alternate so both centroids sit on row 3,
@@ -198,8 +198,8 @@ foreach side {-1 1} {
 }
 rect m2 [xat -1 -8.0] [expr {$y_vcf - 0.4}] [xat 1 -8.0] [expr {$y_vcf + 0.4}]
 
-# cross-coupled d lines: the two runs below the switch rows are equal and
-# overlap only where they cross, d_n on metal 3 and d_p on metal 4
+# cross-coupled d lines cross once below the switch rows, in equal runs,
+# d_n on metal 3 and d_p on metal 4
 rect m3 [xat -1 4.6] [expr {$y_cross - 0.4}] 3.4 [expr {$y_cross + 0.4}]
 rect m3 2.6 [expr {$y_cross - 0.4}] 3.4 $bottom
 via 3 4 [xat 1 5.0] $y_cross

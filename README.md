@@ -39,7 +39,7 @@ All figures below come from `signoff run signoff/tha.toml` on 2026-12-20 (the ru
 | Output noise (stretch, an estimate) | at most 400 uV | 281 uV | ff | met, schematic |
 | Pedestal, 10 mismatch samples (stretch) | at most 3 mV | 8.58 mV | tt, sample 6 | missed, schematic |
 
-The THD, bandwidth and feedthrough rows are set by the specification on the extracted core. The core is not drawn yet, so these rows are met on the schematic only, and the drawn core stands in `signoff/pending`. The noise figure is an estimate from track-mode `.noise` integrated to 20 GHz plus kT/C, because ngspice has no periodic noise analysis.
+The THD, bandwidth and feedthrough rows are set by the specification on the extracted core. The core was drawn after this run, so the table shows them on the schematic only. Since then every whole-circuit bench simulates the extracted core, and its first figures are in the layout document (Drawn sampling core, Results). The noise figure is an estimate from track-mode `.noise` integrated to 20 GHz plus kT/C, because ngspice has no periodic noise analysis.
 
 ## Using it
 
@@ -49,9 +49,11 @@ Two commands do everything, including the set-up of the Python packages that the
 |---|---|
 | `make capture` | runs the whole circuit at tt on the capture bench and prints THD, SINAD and power, at 15.625 MHz and at 1.015625 GHz (with the mismatch samples of the 1 GHz row) |
 | `make check` | runs the unit tests (pytest), then `signoff run` on every configuration in `signoff/`, and prints the ngspice CPU time of each bench |
+| `make layout` | draws the sampling core from the kit's PCells in Magic and writes `build/layout/tha_core.gds`; `make check` runs it first |
+| `make picture` | redraws the picture of the drawn core in `doc/` |
 | `make optable` | operating-point table of every HBT at tt, ss, ff and at 105 C with 3.135 V, recorded in `runs/optable.txt` (outside CI) |
 
-The project needs the sign-off tool `signoff`, ngspice 45 and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet.
+The project needs the sign-off tool `signoff`, ngspice 45, Magic, KLayout (with its Python module under `$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet.
 
 ## Pins
 
@@ -78,16 +80,17 @@ The gain from the input pins to the held output is about 0.6. The held different
 | `tha_level_shifter` | `spice/tha_level_shifter.spice` | 1.2 V to 3.3 V level shifter that falls to power-down when `vdd_logic` is lost |
 | `tha` | `spice/tha.spice` | top cell with estimated wire loads |
 
-The control logic (`tha_control`), the error-and-noise model and the drawn core are not built yet. Until then the benches drive `en` through the level shifter from a 1.2 V source.
+The control logic (`tha_control`) and the error-and-noise model are not built yet. Until then the benches drive `en` through the level shifter from a 1.2 V source.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf cell a file, and the top cell |
+| `layout/` | the scripts that draw the sampling core |
 | `benches/` | ngspice decks, one per bench, plus the operating-point bench outside sign-off |
 | `measure/` | the measurement code that turns each bench's waveforms into its figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, with their small inputs in `tests/cases/` |
-| `doc/` | the design review table and the design failures met so far |
+| `doc/` | the design review table, the design failures met so far, and the drawn core with its picture |
 | `runs/` | recorded results of runs outside CI |
