@@ -17,14 +17,16 @@ xout vcc vee h_p h_n pbias outp outn tha_output_buffer
 
 * wire loads
 * estimates for the runs between blocks: core in the middle, buffers on either side
-* The drawn core is simulated with its extracted wiring, so h and the tails carry no
-* estimate here and each clock keeps only its run from the pin to the core.
+* The drawn core is simulated with its extracted wiring, so the tails carry no estimate
+* here, and h and the clocks keep only their runs between the core and the next block.
 Cw_inp inp vee 25f
 Cw_inn inn vee 25f
 Cw_bp b_p vee 15f
 Cw_bn b_n vee 15f
 Cw_dp d_p vee 10f
 Cw_dn d_n vee 10f
+Cw_hp h_p vee 10f
+Cw_hn h_n vee 10f
 Cw_clkp clkp vee 24f
 Cw_clkn clkn vee 24f
 Cw_outp outp vee 40f
