@@ -1,7 +1,8 @@
-"""Held-sample output noise from track-mode .noise plus the kT/C of the hold capacitors."""
+"""Held-sample output noise: track-mode noise at the hold nodes, kT/C and the output buffer in hold."""
 
 import os
 import sys
+from collections import defaultdict
 
 import numpy as np
 
@@ -10,12 +11,33 @@ from measure.data import MeasureError, read_params, read_table, spice_number
 
 BOLTZMANN = 1.380649e-23
 ZERO_CELSIUS = 273.15
-LISTED_CONTRIBUTORS = 5
+LISTED_TRACK = 5
+LISTED_HOLD = 3
+
+# ngspice prints onoise_total in V rms and so are the parts of each device, but the
+# device line of an OSDI model (the kit's MOS and poly resistors) holds some other
+# quantity. Devices are therefore rebuilt from their parts, and their sum must give
+# the total back.
+TOTAL_TOLERANCE = 0.01
+
+
+def integrated(path):
+    """Mean-square noise of a spectrum file, by the trapezoid rule over frequency."""
+    table = read_table(path)
+    frequency = table.column("frequency")
+    density = table.column("onoise_spectrum")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path.name}: frequencies are not increasing")
+    if np.any(density < 0):
+        raise MeasureError(f"{path.name}: onoise_spectrum has a negative value")
+    return float(np.sum((density[1:] ** 2 + density[:-1] ** 2) * np.diff(frequency)) / 2), frequency
 
 
 def read_contributions(path):
-    """Integrated output noise by name, from "name value" or "name = value" lines."""
-    values = {}
+    """(name, value) of every output-noise line, in file order, repeats kept."""
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing in {path.parent}")
+    entries = []
     lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1)
              if line.strip()]
     for position, (number, line) in enumerate(lines):
@@ -36,26 +58,51 @@ def read_contributions(path):
             continue
         if not np.isfinite(value) or value < 0:
             raise MeasureError(f"{path.name} line {number} has a bad value {fields[1]}")
-        values[fields[0].lower()] = value
-    if not values:
-        raise MeasureError(f"{path.name} lists nothing")
-    return values
+        name = fields[0].lower()
+        if name.startswith("onoise_total"):
+            entries.append((name, value))
+    if not entries:
+        raise MeasureError(f"{path.name} lists no output noise")
+    return entries
 
 
-def contributors(values):
-    """Output noise of each device, largest first.
+def contributors(entries):
+    """Total and each device's rms output noise, largest first, both in V rms.
 
-    ngspice "print all" of the noise2 plot also lists input-referred noise, the total
-    and each device's parts (onoise_total_r1_thermal under onoise_total_r1), which
-    are left out here so a device is listed once.
+    A device's parts are named after it (onoise_total_q1_rb under onoise_total_q1),
+    and a device without parts counts with its own line.
     """
-    names = {name for name in values if not name.startswith("inoise") and name != "onoise_total"}
+    totals = [value for name, value in entries if name == "onoise_total"]
+    if len(totals) != 1:
+        raise MeasureError(f"the contributions hold {len(totals)} onoise_total lines, one is needed")
+    names = {name for name, _ in entries if name != "onoise_total"}
 
-    def is_part(name):
-        return any(name[:cut] in names for cut, char in enumerate(name) if char == "_")
+    def owner(name):
+        cuts = [cut for cut, char in enumerate(name) if char == "_" and name[:cut] in names]
+        return name[:min(cuts)] if cuts else None
 
-    devices = [name for name in names if not is_part(name)]
-    return sorted(((name, values[name]) for name in devices), key=lambda item: -item[1])
+    own = {}
+    parts = defaultdict(float)
+    for name, value in entries:
+        if name == "onoise_total":
+            continue
+        device = owner(name)
+        if device is None:
+            own[name] = value
+        else:
+            parts[device] += value ** 2
+    devices = {name: (np.sqrt(parts[name]) if name in parts else value) for name, value in own.items()}
+
+    total = totals[0]
+    rebuilt = float(np.sqrt(sum(value ** 2 for value in devices.values())))
+    if abs(rebuilt - total) > TOTAL_TOLERANCE * total:
+        raise MeasureError(f"the devices add up to {rebuilt:.4g} V rms, "
+                           f"but onoise_total is {total:.4g} V rms")
+    return total, sorted(devices.items(), key=lambda item: -item[1])
+
+
+def short(name):
+    return name.removeprefix("onoise_total_")
 
 
 def corner_temperature(params):
@@ -71,36 +118,78 @@ def corner_temperature(params):
     return value
 
 
-def measure(folder):
-    table = read_table(folder / "noise.txt")
-    params = read_params(folder / "noise.params")
-    frequency = table.column("frequency")
-    density = table.column("onoise_spectrum")
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("noise.txt: frequencies are not increasing")
-    if np.any(density < 0):
-        raise MeasureError("noise.txt: onoise_spectrum has a negative value")
+def phasor(params, name):
+    return complex(params.number(f"{name}_re"), params.number(f"{name}_im"))
 
-    track = float(np.sum((density[1:] ** 2 + density[:-1] ** 2) * np.diff(frequency)) / 2)
+
+def hold_probe(params):
+    """Capacitance of each hold node and the differential gain to the outputs, in hold.
+
+    The run drives an AC current into one hold node at a time (run p, then run n),
+    so the differential drive of +i into h_p and -i into h_n is run p less run n.
+    """
+    omega = 2 * np.pi * params.positive("f_probe")
+    current = params.positive("i_probe")
+    nodes = ("h_p", "h_n", "outp", "outn")
+    runs = {side: {node: phasor(params, f"{side}_{node}") for node in nodes} for side in "pn"}
+
+    capacitance = {}
+    for side in "pn":
+        voltage = runs[side][f"h_{side}"]
+        if voltage == 0:
+            raise MeasureError(f"hold node h_{side} does not respond to its probe current")
+        capacitance[side] = (current / voltage).imag / omega
+        if capacitance[side] <= 0:
+            raise MeasureError(f"hold node h_{side} comes out at {capacitance[side]:.4g} F, "
+                               f"not a capacitance")
+
+    def drive(node):
+        return runs["p"][node] - runs["n"][node]
+
+    gain = (drive("outp") - drive("outn")) / (drive("h_p") - drive("h_n"))
+    if gain.real <= 0:
+        raise MeasureError(f"the gain from the hold nodes to the outputs is {gain:.4g}, "
+                           f"its real part must be positive")
+    return capacitance, abs(gain)
+
+
+def measure(folder):
+    params = read_params(folder / "noise.params")
+    track, frequency = integrated(folder / "noise_track.txt")
+    hold, _ = integrated(folder / "noise_hold.txt")
+    capacitance, gain = hold_probe(params)
+
     kelvin = corner_temperature(params) + ZERO_CELSIUS
     if kelvin <= 0:
         raise MeasureError("noise.params: temp_c is below absolute zero")
-    sampled = 2 * BOLTZMANN * kelvin / params.positive("c_hold") * params.number("gain_hold_to_out") ** 2
+    sampled = BOLTZMANN * kelvin * (1 / capacitance["p"] + 1 / capacitance["n"])
 
+    track_out = gain ** 2 * track
+    ktc_out = gain ** 2 * sampled
     report = Report()
-    report.figures["output_noise_uv"] = 1e6 * np.sqrt(track + sampled)
-    report.figures["track_noise_uv"] = 1e6 * np.sqrt(track)
-    report.figures["ktc_noise_uv"] = 1e6 * np.sqrt(sampled)
-    report.notes.append(f"estimate from track-mode .noise over {frequency[0]:.3g} Hz to "
-                        f"{frequency[-1]:.3g} Hz plus kT/C of both hold capacitors")
+    report.figures["output_noise_uv"] = 1e6 * np.sqrt(track_out + ktc_out + hold)
+    report.figures["track_noise_uv"] = 1e6 * np.sqrt(track_out)
+    report.figures["ktc_noise_uv"] = 1e6 * np.sqrt(ktc_out)
+    report.figures["hold_noise_uv"] = 1e6 * np.sqrt(hold)
+    report.figures["c_hold_p_pf"] = 1e12 * capacitance["p"]
+    report.figures["c_hold_n_pf"] = 1e12 * capacitance["n"]
+    report.figures["gain_hold_to_out"] = gain
 
-    contributions_file = folder / "noise_contrib.txt"
-    if contributions_file.exists():
-        values = read_contributions(contributions_file)
-        if "onoise_total" in values:
-            report.notes.append(f"ngspice onoise_total {values['onoise_total'] * 1e6:.4g} uV rms")
-        for name, value in contributors(values)[:LISTED_CONTRIBUTORS]:
-            report.notes.append(f"contributor {name} {value * 1e6:.4g} uV rms")
+    report.notes.append(f"estimate: track-mode .noise at the hold nodes over {frequency[0]:.3g} Hz "
+                        f"to {frequency[-1]:.3g} Hz and kT/C, both times the hold-to-output gain "
+                        f"{gain:.4f}, plus the outputs' own noise in hold; all in uV rms at the output")
+    report.notes.append(f"hold capacitance from the probe run: h_p {1e12 * capacitance['p']:.4f} pF, "
+                        f"h_n {1e12 * capacitance['n']:.4f} pF, at {kelvin - ZERO_CELSIUS:g} C")
+
+    total, devices = contributors(read_contributions(folder / "noise_track_contrib.txt"))
+    report.notes.append(f"track at the output {1e6 * gain * total:.4g} uV rms (ngspice total), "
+                        f"largest devices:")
+    for name, value in devices[:LISTED_TRACK]:
+        report.notes.append(f"  track {short(name)} {1e6 * gain * value:.4g} uV rms")
+    total, devices = contributors(read_contributions(folder / "noise_hold_contrib.txt"))
+    report.notes.append(f"hold at the output {1e6 * total:.4g} uV rms (ngspice total), largest devices:")
+    for name, value in devices[:LISTED_HOLD]:
+        report.notes.append(f"  hold {short(name)} {1e6 * value:.4g} uV rms")
     return report
 
 

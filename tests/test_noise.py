@@ -8,70 +8,153 @@ from measure import noise
 from measure.data import MeasureError
 
 CASES = Path(__file__).parent / "cases"
-CONTRIBUTIONS = "name vrms\nxq1 3e-5\nrload 1e-5\nxq2 5e-5\nxq3 2e-5\nxq4 4e-5\nxq5 6e-6\n"
+KELVIN = 300.15
+F_PROBE = 10e6
 
 
-def write_noise(folder, contributions=None, gain=0.9):
-    frequency = np.array([1e6, 1e9, 1e10, 2e10])
-    density = np.array([2e-8, 2e-8, 1e-8, 1e-8])
-    np.savetxt(folder / "noise.txt", np.column_stack((frequency, density)), fmt="%.10e",
+def spectrum(path, frequency, density):
+    np.savetxt(path, np.column_stack((frequency, density)), fmt="%.10e",
                header="frequency onoise_spectrum", comments="")
-    (folder / "noise.params").write_text(f"c_hold 1e-12\ntemp_c 27\ngain_hold_to_out {gain}\n")
-    if contributions is not None:
-        (folder / "noise_contrib.txt").write_text(contributions)
 
 
-def test_track_noise_plus_ktc(tmp_path):
+def probe_lines(c_p=1.2e-12, c_n=1.0e-12, gain=0.9, current=1.0):
+    """What the probe runs print for hold nodes of c_p and c_n behind a buffer of the given gain."""
+    omega = 2 * np.pi * F_PROBE
+    lines = []
+    for side, capacitance in (("p", c_p), ("n", c_n)):
+        driven = current / (1e-6 + 1j * omega * capacitance)
+        other = 1e-3 * driven
+        values = {"h_p": driven if side == "p" else other, "h_n": other if side == "p" else driven}
+        values["outp"] = gain * values["h_p"]
+        values["outn"] = gain * values["h_n"]
+        for node, value in values.items():
+            lines.append(f"{side}_{node}_re = {value.real:.12e}")
+            lines.append(f"{side}_{node}_im = {value.imag:.12e}")
+    return lines
+
+
+def write_noise(folder, lines=None, temperature="temp_c 27"):
+    spectrum(folder / "noise_track.txt", [1e6, 1e9, 1e10, 2e10], [2e-8, 2e-8, 1e-8, 1e-8])
+    spectrum(folder / "noise_hold.txt", [1e6, 2e10], [5e-9, 5e-9])
+    lines = probe_lines() if lines is None else lines
+    text = "\n".join(lines + [f"f_probe {F_PROBE:g}", "i_probe 1", temperature]) + "\n"
+    (folder / "noise.params").write_text(text)
+    shutil.copy(CASES / "noise_contrib_osdi.txt", folder / "noise_track_contrib.txt")
+    shutil.copy(CASES / "noise_contrib.txt", folder / "noise_hold_contrib.txt")
+
+
+def test_known_answer(tmp_path):
     write_noise(tmp_path)
-    report = noise.measure(tmp_path)
+    figures = noise.measure(tmp_path).figures
     track = 4e-16 * (1e9 - 1e6) + 2.5e-16 * 9e9 + 1e-16 * 1e10
-    sampled = 2 * 1.380649e-23 * 300.15 / 1e-12 * 0.81
-    assert report.figures["output_noise_uv"] == pytest.approx(1e6 * np.sqrt(track + sampled), rel=1e-9)
-    assert report.figures["track_noise_uv"] == pytest.approx(1e6 * np.sqrt(track), rel=1e-9)
-    assert report.figures["ktc_noise_uv"] == pytest.approx(1e6 * np.sqrt(sampled), rel=1e-9)
-    assert "estimate" in report.notes[0]
-    assert len(report.notes) == 1
+    ktc = 1.380649e-23 * KELVIN * (1 / 1.2e-12 + 1 / 1.0e-12)
+    hold = 25e-18 * (2e10 - 1e6)
+    assert figures["c_hold_p_pf"] == pytest.approx(1.2, rel=1e-6)
+    assert figures["c_hold_n_pf"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["gain_hold_to_out"] == pytest.approx(0.9, rel=1e-9)
+    assert figures["track_noise_uv"] == pytest.approx(1e6 * 0.9 * np.sqrt(track), rel=1e-6)
+    assert figures["ktc_noise_uv"] == pytest.approx(1e6 * 0.9 * np.sqrt(ktc), rel=1e-6)
+    assert figures["hold_noise_uv"] == pytest.approx(1e6 * np.sqrt(hold), rel=1e-6)
+    expected = 1e6 * np.sqrt(0.81 * (track + ktc) + hold)
+    assert figures["output_noise_uv"] == pytest.approx(expected, rel=1e-6)
 
 
-def test_five_largest_contributors(tmp_path):
-    write_noise(tmp_path, CONTRIBUTIONS)
-    names = [note.split()[1] for note in noise.measure(tmp_path).notes[1:]]
-    assert names == ["xq2", "xq4", "xq1", "xq3", "rload"]
-
-
-def test_contributors_printed_by_ngspice(tmp_path):
-    # noise_contrib.txt is what ngspice-45 printed for noise_contrib.sp
+def test_capacitance_printed(tmp_path):
     write_noise(tmp_path)
-    shutil.copy(CASES / "noise_contrib.txt", tmp_path)
-    notes = noise.measure(tmp_path).notes[1:]
-    assert notes == ["ngspice onoise_total 57.49 uV rms",
-                     "contributor onoise_total_r1 46.94 uV rms",
-                     "contributor onoise_total_r2 33.19 uV rms"]
+    notes = noise.measure(tmp_path).notes
+    assert "h_p 1.2000 pF, h_n 1.0000 pF, at 27 C" in notes[1]
+
+
+def test_contributors_in_the_unit_of_the_total(tmp_path):
+    # The OSDI resistor's own line in the case file reads 224.8 uV against a 58.34 uV
+    # total; its parts give 45.04 uV.
+    write_noise(tmp_path)
+    notes = noise.measure(tmp_path).notes
+    assert notes[2].startswith("track at the output 52.5 uV rms")
+    assert notes[3] == "  track n.xr1.nr1 40.54 uV rms"
+    assert notes[4] == "  track r2 33.36 uV rms"
+    assert notes[5].startswith("hold at the output 57.49 uV rms")
+    assert notes[6:] == ["  hold r1 46.94 uV rms", "  hold r2 33.19 uV rms"]
+
+
+def test_repeated_part_names_both_count():
+    entries = [("onoise_total", 5e-5), ("onoise_total_m1", 9e-3),
+               ("onoise_total_m1_flicker", 0.0), ("onoise_total_m1_flicker", 3e-5),
+               ("onoise_total_m1_thermal", 4e-5)]
+    total, devices = noise.contributors(entries)
+    assert devices == [("onoise_total_m1", pytest.approx(5e-5, rel=1e-12))]
+
+
+def test_similar_names_kept_apart():
+    entries = [("onoise_total", 5e-5), ("onoise_total_q1", 3e-5), ("onoise_total_q1_rb", 3e-5),
+               ("onoise_total_q10", 4e-5), ("onoise_total_q10_rb", 4e-5)]
+    _, devices = noise.contributors(entries)
+    assert [name for name, _ in devices] == ["onoise_total_q10", "onoise_total_q1"]
+
+
+def test_devices_that_miss_the_total_fail():
+    entries = [("onoise_total", 5e-5), ("onoise_total_r1", 3e-5), ("onoise_total_r2", 3e-5)]
+    with pytest.raises(MeasureError, match="add up to"):
+        noise.contributors(entries)
+
+
+def test_swapped_probe_current_fails(tmp_path):
+    write_noise(tmp_path, probe_lines(current=-1.0))
+    with pytest.raises(MeasureError, match="not a capacitance"):
+        noise.measure(tmp_path)
+
+
+def test_inverted_outputs_fail(tmp_path):
+    write_noise(tmp_path, probe_lines(gain=-0.9))
+    with pytest.raises(MeasureError, match="real part must be positive"):
+        noise.measure(tmp_path)
+
+
+def test_capacitance_follows_the_probe(tmp_path):
+    write_noise(tmp_path, probe_lines(c_p=2.4e-12, c_n=2.0e-12))
+    halved = noise.measure(tmp_path).figures["ktc_noise_uv"]
+    write_noise(tmp_path)
+    assert noise.measure(tmp_path).figures["ktc_noise_uv"] == pytest.approx(np.sqrt(2) * halved, rel=1e-9)
+
+
+@pytest.mark.parametrize("missing", ["noise_track.txt", "noise_hold.txt", "noise.params",
+                                     "noise_track_contrib.txt", "noise_hold_contrib.txt"])
+def test_missing_file_fails(tmp_path, missing):
+    write_noise(tmp_path)
+    (tmp_path / missing).unlink()
+    with pytest.raises(MeasureError, match=f"{missing} is missing"):
+        noise.measure(tmp_path)
+
+
+def test_missing_probe_value_fails(tmp_path):
+    write_noise(tmp_path, probe_lines()[1:])
+    with pytest.raises(MeasureError, match="no parameter p_h_p_re"):
+        noise.measure(tmp_path)
 
 
 @pytest.mark.parametrize("contributions, message", [
-    ("xq1 3e-5\nxq2 lots\n", "no number"),
-    ("xq1 3e-5 extra\n", "name and a value"),
-    ("xq1 = -3e-5\n", "bad value"),
-    ("", "lists nothing"),
+    ("onoise_total = 3e-5\nonoise_total_q2 = lots\n", "no number"),
+    ("onoise_total_q1 3e-5 extra\n", "name and a value"),
+    ("onoise_total_q1 = -3e-5\n", "bad value"),
+    ("inoise_total = 1e-3\n", "no output noise"),
+    ("onoise_total_q1 = 3e-5\n", "0 onoise_total lines"),
 ])
 def test_garbled_contributions_fail(tmp_path, contributions, message):
-    write_noise(tmp_path, contributions)
+    write_noise(tmp_path)
+    (tmp_path / "noise_track_contrib.txt").write_text(contributions)
     with pytest.raises(MeasureError, match=message):
         noise.measure(tmp_path)
 
 
-def test_missing_spectrum(tmp_path):
+def test_garbled_spectrum_fails(tmp_path):
     write_noise(tmp_path)
-    (tmp_path / "noise.txt").unlink()
-    with pytest.raises(MeasureError, match="noise.txt is missing"):
+    spectrum(tmp_path / "noise_hold.txt", [1e6, 2e10], [5e-9, -5e-9])
+    with pytest.raises(MeasureError, match="negative"):
         noise.measure(tmp_path)
 
 
 def test_temperature_from_corner_environment(tmp_path, monkeypatch):
-    write_noise(tmp_path)
-    params = tmp_path / "noise.params"
-    params.write_text(params.read_text().replace("temp_c 27\n", ""))
+    write_noise(tmp_path, temperature="")
     monkeypatch.setenv("SIGNOFF_TEMP", "105")
     hot = noise.measure(tmp_path).figures["ktc_noise_uv"]
     monkeypatch.setenv("SIGNOFF_TEMP", "-20")
@@ -80,21 +163,7 @@ def test_temperature_from_corner_environment(tmp_path, monkeypatch):
 
 
 def test_no_temperature_fails(tmp_path, monkeypatch):
-    write_noise(tmp_path)
-    params = tmp_path / "noise.params"
-    params.write_text(params.read_text().replace("temp_c 27\n", ""))
+    write_noise(tmp_path, temperature="")
     monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     with pytest.raises(MeasureError, match="no temperature"):
         noise.measure(tmp_path)
-
-
-def test_parts_with_spaces_and_similar_names(tmp_path):
-    contributions = ("onoise_total = 9e-05\n"
-                     "onoise_total_q1 = 3e-05\n"
-                     "onoise_total_q1_ibe shot noise = 2e-05\n"
-                     "onoise_total_q10 = 1e-05\n"
-                     "onoise_total_q10_rb thermal noise = 8e-06\n"
-                     "onoise_total_q1_rb thermal noise = 1e-05\n")
-    write_noise(tmp_path, contributions)
-    names = [note.split()[1] for note in noise.measure(tmp_path).notes[2:]]
-    assert names == ["onoise_total_q1", "onoise_total_q10"]
