@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.python-deps
 
-.PHONY: all check test signoff capture optable clean
+.PHONY: all check test signoff capture optable crossings clean
 
 all: check
 
@@ -45,6 +45,15 @@ optable: $(STAMP)
 	cp -r $(OPTABLE_RUNS)/ff_vdd_3.135 build/optable/
 	$(PYTHON) -m measure.optable build/optable/tt build/optable/ss build/optable/ff build/optable/ff_vdd_3.135 > runs/optable.txt
 	cat runs/optable.txt
+
+# each block's short benches at the crossings of the specification's ranges, recorded
+# under runs/ (outside CI); a missed row still writes the record, a missing figure fails
+CROSSINGS_BENCHES := track_ac hold_feedthrough powerdown stress wake capture
+CROSSINGS_RUN := $(SIGNOFF) sim benches/crossings.toml $(CROSSINGS_BENCHES) -j 2 --out build/crossings
+crossings: $(STAMP)
+	-$(CROSSINGS_RUN)
+	$(PYTHON) -m measure.crossings benches/crossings.toml build/crossings/spec $(CROSSINGS_RUN) > runs/crossings.txt
+	cat runs/crossings.txt
 
 clean:
 	rm -rf build

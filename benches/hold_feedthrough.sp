@@ -1,8 +1,10 @@
-* hold_feedthrough: 1 GHz, 0.5 Vppd input during a long hold after a real track phase
+* hold_feedthrough: 1 GHz, 0.5 Vppd input, fitted in a long track phase and in the hold that follows
 .include ../spice/tha.spice
 
-.param vcm=1.5 amp=0.125 ftest=1e9 thold=8n tstop=24n
+.param vcm=1.5 amp=0.125 ftest=1e9 ttrack=4n tedge=10n thold=13n tstop=29n
 .csparam ftest={ftest}
+.csparam ttrack={ttrack}
+.csparam ttrackend={tedge-1n}
 .csparam thold={thold}
 .csparam tstop={tstop}
 
@@ -24,9 +26,9 @@ Vsig_n sig_n 0 sin({vcm} {-amp} {ftest})
 Rsrc_p sig_p inp 50
 Rsrc_n sig_n inn 50
 
-* clock: track until 5 ns, then hold to the end
-Vclk_p ck_p 0 pwl(0 {vdd-1.75} 5n {vdd-1.75} 5.05n {vdd-2.15})
-Vclk_n ck_n 0 pwl(0 {vdd-2.15} 5n {vdd-2.15} 5.05n {vdd-1.75})
+* clock: track until tedge, then hold to the end
+Vclk_p ck_p 0 pwl(0 {vdd-1.75} {tedge} {vdd-1.75} {tedge+50p} {vdd-2.15})
+Vclk_n ck_n 0 pwl(0 {vdd-2.15} {tedge} {vdd-2.15} {tedge+50p} {vdd-1.75})
 Rclk_p ck_p clkp 50
 Rclk_n ck_n clkn 50
 
@@ -40,10 +42,12 @@ Cload_n outn 0 0.5p
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn)
-tran 2p 24.5n 0 2p
+tran 2p 29.5n 0 2p
 wrdata feedthrough.txt v(outp) v(outn) v(inp) v(inn)
 set numdgt=12
 print ftest > feedthrough.params
+echo "t_track_start $&ttrack" >> feedthrough.params
+echo "t_track_stop $&ttrackend" >> feedthrough.params
 echo "t_hold_start $&thold" >> feedthrough.params
 echo "t_hold_stop $&tstop" >> feedthrough.params
 rusage time > cputime.txt

@@ -1,14 +1,15 @@
-* wake: 200 mV differential DC input, clock running, power-down released at 20 ns
+* wake: 200 mV differential DC input, clock running, power-down released 50 ns before a sample
 .include ../spice/tha.spice
 
-.param vcm=1.5 vdiff=0.2 trelease=20n tsettled=280n
+* The track edge at 70.025 ns puts a sample at 69.525 ns, exactly 50 ns after the release.
+.param vcm=1.5 vdiff=0.2 trelease=19.525n tsettled=280n
 .csparam trelease={trelease}
 .csparam tsettled={tsettled}
 
-* supplies, en driven from a 1.2 V source with 30 ps edges
+* supplies, en driven from a 1.2 V source with 30 ps edges centred on trelease
 Vcc vcc 0 {vdd}
 Vlogic vlogic 0 {vdd_logic}
-Ven en 0 pwl(0 0 {trelease} 0 {trelease+50p} {vdd_logic})
+Ven en 0 pwl(0 0 {trelease-25p} 0 {trelease+25p} {vdd_logic})
 
 * reference: kit hv PMOS source from its own supply, so its share is counted
 Vrefsup refsup 0 {vdd}

@@ -76,10 +76,12 @@ which put 1.67 V across the npn13G2 tails at ff. A copy of the keeper ladder's c
 now sinks from each emitter, which holds the tails at about 1.25 V in power-down at ff.
 During the first 2 ns of a wake at ff the tails still touch 1.603 V.
 
-Pedestal spread grew with the tail caps
+Pedestal spread in the mismatch samples
 ---------------------------------------
 
 The pedestal over 10 mismatch samples at tt (a stretch row) was 4.98 mV worst before the
 0.4 pF tail caps went in and self-heating was turned off in the switches, and 8.58 mV
-after. The two changes have not been separated yet. The nominal pedestal is well under
-3 mV, so the spread comes from mismatch between the two switch pairs.
+after, in sample 6. A rerun of sample 6 showed that neither the tail caps nor the
+switches' self-heating explains its 6.7 mV at 0 V input. That pedestal comes from a
+common-mode step of about +40 mV at the hold edge, and the step differs by 5 to 15 %
+between the two sides. Why the two sides differ is not known yet, so this is open.

@@ -1,4 +1,4 @@
-"""Hold-mode feedthrough from a sine fit over a long hold phase."""
+"""Hold-mode feedthrough against the track-mode output, from sine fits in one run."""
 
 import sys
 
@@ -26,34 +26,48 @@ def fit_sine(time, values, frequency, start, stop):
     return float(np.hypot(coefficients[2], coefficients[3])), float(coefficients[1])
 
 
+def window(params, time, frequency, phase):
+    start = params.number(f"t_{phase}_start")
+    stop = params.number(f"t_{phase}_stop")
+    periods = (stop - start) * frequency
+    if periods < MIN_PERIODS - 1e-9:
+        raise MeasureError(f"the {phase} window spans {periods:.2f} periods of ftest, "
+                           f"at least {MIN_PERIODS} are needed")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the {phase} window is not inside feedthrough.txt")
+    points = np.count_nonzero((time >= start) & (time <= stop))
+    if points < MIN_POINTS_PER_PERIOD * periods:
+        raise MeasureError(f"feedthrough.txt has {points} points in the {phase} window, "
+                           f"too few for {periods:.1f} periods")
+    return start, stop
+
+
 def measure(folder):
     table = read_table(folder / "feedthrough.txt")
     params = read_params(folder / "feedthrough.params")
     frequency = params.positive("ftest")
-    start = params.number("t_hold_start")
-    stop = params.number("t_hold_stop")
     time = table.column("time")
+    track = window(params, time, frequency, "track")
+    hold = window(params, time, frequency, "hold")
+    if track[1] > hold[0]:
+        raise MeasureError("the track window must end before the hold window starts")
 
-    periods = (stop - start) * frequency
-    if periods < MIN_PERIODS - 1e-9:
-        raise MeasureError(f"the hold window spans {periods:.2f} periods of ftest, "
-                           f"at least {MIN_PERIODS} are needed")
-    if not time[0] <= start < stop <= time[-1]:
-        raise MeasureError("the hold window is not inside feedthrough.txt")
-    points = np.count_nonzero((time >= start) & (time <= stop))
-    if points < MIN_POINTS_PER_PERIOD * periods:
-        raise MeasureError(f"feedthrough.txt has {points} points in the hold window, "
-                           f"too few for {periods:.1f} periods")
-
-    output, slope = fit_sine(time, differential(table, "outp", "outn"), frequency, start, stop)
-    source, _ = fit_sine(time, differential(table, "inp", "inn"), frequency, start, stop)
-    if source <= 0:
+    output = differential(table, "outp", "outn")
+    source = differential(table, "inp", "inn")
+    tracked, _ = fit_sine(time, output, frequency, *track)
+    held, slope = fit_sine(time, output, frequency, *hold)
+    source_amplitude, _ = fit_sine(time, source, frequency, *hold)
+    if source_amplitude <= 0:
         raise MeasureError("no input signal at ftest in the hold window")
+    if tracked <= 0:
+        raise MeasureError("no output signal at ftest in the track window")
 
     report = Report()
-    report.figures["feedthrough_db"] = 20 * np.log10(output / source)
-    report.notes.append(f"output amplitude {output * 1e6:.4g} uV against {source * 1e3:.4g} mV "
-                        f"input, droop {slope * 1e-6:.4g} mV/ns")
+    report.figures["feedthrough_db"] = 20 * np.log10(held / tracked)
+    report.notes.append(f"held output amplitude {held * 1e6:.4g} uV against {tracked * 1e3:.4g} mV "
+                        f"tracked at the output, droop {slope * 1e-6:.4g} mV/ns")
+    report.notes.append(f"input amplitude {source_amplitude * 1e3:.4g} mV in hold, "
+                        f"track-mode gain {tracked / source_amplitude:.4f} from the input pins")
     return report
 
 

@@ -22,6 +22,12 @@ def measure(folder):
     if later.size == 0:
         raise MeasureError("no sample 50 ns or more after t_release")
     first = later[0]
+
+    # a sample later than 50 ns would flatter the wake-up error
+    delay = instants[first] - release
+    if delay > WAKE_DELAY + TIME_SLACK:
+        raise MeasureError(f"the first sample comes {delay * 1e9:.4f} ns after t_release, "
+                           f"it must come exactly 50 ns after it")
     last = instants.size - 1
     if instants[last] < settled - TIME_SLACK:
         raise MeasureError(f"the last sample ({instants[last]:.4g} s) comes before t_settled")
@@ -30,7 +36,8 @@ def measure(folder):
 
     report = Report()
     report.figures["wake_error_mv"] = 1e3 * abs(values[first] - values[last])
-    report.notes.append(f"first sample {1e3 * values[first]:.4f} mV at {instants[first] * 1e9:.3f} ns")
+    report.notes.append(f"first sample {1e3 * values[first]:.4f} mV at {instants[first] * 1e9:.3f} ns, "
+                        f"{delay * 1e9:.4f} ns after the release at {release * 1e9:.3f} ns")
     report.notes.append(f"settled sample {1e3 * values[last]:.4f} mV at {instants[last] * 1e9:.3f} ns")
     return report
 

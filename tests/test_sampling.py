@@ -172,11 +172,11 @@ def test_capture_needs_clock_and_params(tmp_path):
 
 # wake
 
-def wake_run(folder, settled_offset=-1e-9):
+def wake_run(folder, settled_offset=-1e-9, delay=50e-9):
     values = 0.2 + 0.05 * 0.5 ** np.arange(EDGES.size)
     values[6] = 0.5
     write_run(folder / "wake.txt", EDGES, held(INSTANTS, values))
-    release = INSTANTS[7] - 50e-9
+    release = INSTANTS[7] - delay
     write_params(folder / "wake.params", {"t_release": f"{release:.15e}",
                                           "t_settled": f"{INSTANTS[-1] + settled_offset:.15e}"})
     return values
@@ -186,6 +186,24 @@ def test_wake_takes_first_sample_50ns_after_release(tmp_path):
     values = wake_run(tmp_path)
     report = wake.measure(tmp_path)
     assert report.figures["wake_error_mv"] == pytest.approx(1e3 * (values[7] - values[-1]), rel=1e-6)
+
+
+def test_wake_notes_the_delay(tmp_path):
+    wake_run(tmp_path)
+    note = wake.measure(tmp_path).notes[0]
+    assert f"at {INSTANTS[7] * 1e9:.3f} ns, 50.0000 ns after the release" in note
+
+
+def test_wake_sample_later_than_50ns_fails(tmp_path):
+    # a release at 20 ns in front of samples at 69.5 ns and 79.5 ns
+    wake_run(tmp_path, delay=59.5e-9)
+    with pytest.raises(MeasureError, match="59.5000 ns after t_release"):
+        wake.measure(tmp_path)
+
+
+def test_wake_sample_within_timestep_noise_passes(tmp_path):
+    wake_run(tmp_path, delay=50.008e-9)
+    assert wake.measure(tmp_path).figures["wake_error_mv"] > 0
 
 
 def test_wake_needs_a_settled_sample(tmp_path):
@@ -199,10 +217,10 @@ def test_wake_needs_a_settled_sample(tmp_path):
 LEVELS = [0.0, 0.25, -0.25]
 
 
-def pedestal_run(folder, pedestals, first_window=0):
+def pedestal_run(folder, pedestals, first_window=0, levels=LEVELS):
     changes = []
-    params = {"levels": ",".join(f"{level:g}" for level in LEVELS)}
-    for index, (level, offset) in enumerate(zip(LEVELS, pedestals)):
+    params = {"levels": ",".join(f"{level:g}" for level in levels)}
+    for index, (level, offset) in enumerate(zip(levels, pedestals)):
         edge = EDGES[2 * index + 1]
         hold = edge + TRACK_TIME
         following = edge + PERIOD
@@ -223,6 +241,42 @@ def test_pedestal_worst_level(tmp_path, pedestals):
     report = pedestal.measure(tmp_path)
     assert report.figures["pedestal_mv"] == pytest.approx(2.0, abs=1e-6)
     assert any("pedestal -2.0000 mV" in note for note in report.notes)
+
+
+def test_pedestal_offset_and_gain_change(tmp_path):
+    # 1 mV offset and 8 mV/V of gain change, with a track gain of 1
+    pedestal_run(tmp_path, [1e-3, 3e-3, -1e-3])
+    report = pedestal.measure(tmp_path)
+    assert report.figures["pedestal_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert report.notes[-1] == ("offset 1.0000 mV at 0 V input, gain change from track to hold "
+                                "0.8000 % of the track gain 1.0000 (2.0000 mV at 0.25 V input), "
+                                "largest fit residual 0.0000 mV")
+
+
+def test_pedestal_gain_change_sign(tmp_path):
+    pedestal_run(tmp_path, [1e-3, -1e-3, 3e-3])
+    assert "gain change from track to hold -0.8000 %" in pedestal.measure(tmp_path).notes[-1]
+
+
+def test_pedestal_common_mode_step(tmp_path):
+    pedestal_run(tmp_path, [1e-3, 0.5e-3, 0.2e-3])
+    path = tmp_path / "pedestal.txt"
+    header = path.read_text().splitlines()[0]
+    table = np.loadtxt(path, skiprows=1)
+    time, clock = table[:, 0], table[:, 3] - table[:, 4]
+    # 40 mV more common mode in hold, from 50 ps after each hold edge
+    edges = clock_edges(time, clock, rising=False)
+    settled = np.all(np.abs(time[:, None] - edges[None, :] - 25e-12) > 25e-12, axis=1)
+    table[:, 1:3] += np.where((clock < 0) & settled, 0.04, 0.0)[:, None]
+    np.savetxt(path, table, fmt="%.15e", header=header, comments="")
+    notes = pedestal.measure(tmp_path).notes
+    assert all("output common-mode step 40.000 mV" in note for note in notes[:3])
+
+
+def test_pedestal_needs_two_levels(tmp_path):
+    pedestal_run(tmp_path, [1e-3, 0.5e-3, 0.2e-3], levels=[0.25, 0.25, 0.25])
+    with pytest.raises(MeasureError, match="every level is the same"):
+        pedestal.measure(tmp_path)
 
 
 def test_pedestal_windows_from_one(tmp_path):

@@ -1,0 +1,152 @@
+"""Table of the corner-crossing runs against the specification's limits, for runs/crossings.txt."""
+
+import csv
+import itertools
+import math
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+from measure.data import MeasureError
+
+
+def read_config(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    config = tomllib.loads(path.read_text())
+    corners = {corner["name"]: corner for corner in config.get("corner", [])}
+    rows = config.get("spec", [])
+    if not rows:
+        raise MeasureError(f"{path} has no [[spec]] rows")
+    return corners, rows
+
+
+def expected_count(row):
+    combinations = math.prod(len(values) if isinstance(values, list) else 1
+                             for values in row.get("at", {}).values())
+    return len(row["corners"]) * combinations * row.get("samples", 1)
+
+
+def read_values(path):
+    """Values by row name, each as (where, value or None, unit, netlist), in file order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    values = defaultdict(list)
+    with path.open(newline="") as stream:
+        reader = csv.DictReader(stream)
+        needed = {"row", "where", "value", "unit", "netlist"}
+        if reader.fieldnames is None or not needed <= set(reader.fieldnames):
+            raise MeasureError(f"{path.name} does not have the columns {', '.join(sorted(needed))}")
+        for line in reader:
+            try:
+                value = float(line["value"])
+            except ValueError:
+                value = None
+            values[line["row"]].append((line["where"], value, line["unit"], line["netlist"]))
+    return values
+
+
+def judge(row, value):
+    if value is None or not math.isfinite(value):
+        return "no figure"
+    if "min" in row and value < row["min"]:
+        return "missed"
+    if "max" in row and value > row["max"]:
+        return "missed"
+    return "met"
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g}")
+    if "max" in row:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts)
+
+
+def corner_text(corner):
+    passives = {corner.get(key, "") for key in ("res", "cap", "hbt")}
+    if len(passives) == 1:
+        passive = f"res, cap, hbt {passives.pop() or 'typical'}"
+    else:
+        passive = ", ".join(f"{key} {corner.get(key, 'typical')}" for key in ("res", "cap", "hbt"))
+    logic = corner.get("params", {}).get("vdd_logic")
+    supply = f"{corner['vdd']:g} V" + (f" ({logic:g} V logic)" if logic is not None else "")
+    return f"{corner['process']} MOS, {passive}, {supply}, {corner['temp']:g} C"
+
+
+def tables(corners, rows, values):
+    """Legend, lines of the per-case table, the problems found, and whether any figure is missing."""
+    problems = []
+    incomplete = False
+    entries = []
+    for row in rows:
+        found = values.get(row["name"], [])
+        if len(found) != expected_count(row):
+            incomplete = True
+            problems.append(f"row {row['name']}: {len(found)} values, {expected_count(row)} cases expected")
+        for where, value, unit, netlist in found:
+            status = judge(row, value)
+            incomplete = incomplete or status == "no figure"
+            if status != "met":
+                detail = f" ({value:g} {unit}, {limit_text(row)})" if status == "missed" else ""
+                problems.append(f"{where}: {row['name']} {status}{detail}")
+            entries.append((where, row, value, unit, netlist, status))
+
+    lines = [f"{'case':22} {'row':22} {'value':>10} {'unit':5} {'limit':>18}  status",
+             f"{'-' * 22} {'-' * 22} {'-' * 10} {'-' * 5} {'-' * 18}  {'-' * 20}"]
+    for where, row, value, unit, netlist, status in sorted(entries, key=lambda item: item[0]):
+        text = f"{value:10.4g}" if value is not None else f"{'-':>10}"
+        lines.append(f"{where:22} {row['name']:22} {text} {unit:5} {limit_text(row):>18}  "
+                     f"{status} ({netlist})")
+
+    used = sorted({where.split()[0] for where, *_ in entries})
+    legend = [f"  {name:8} {corner_text(corners[name])}" for name in used if name in corners]
+    return legend, lines, problems, incomplete
+
+
+def main(argv):
+    if len(argv) < 3:
+        print("usage: python3 -m measure.crossings CONFIG SPEC_FOLDER COMMAND...", file=sys.stderr)
+        return 1
+    config, spec_folder, command = argv[0], Path(argv[1]), " ".join(argv[2:])
+    try:
+        corners, rows = read_config(config)
+        values = read_values(spec_folder / "values.csv")
+        table_path = spec_folder / "table.md"
+        if not table_path.is_file():
+            raise MeasureError(f"{table_path} is missing")
+        legend, lines, problems, incomplete = tables(corners, rows, values)
+    except MeasureError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+
+    print(f"Generated by make crossings (measure/crossings.py) from: {command}")
+    print("Each block's short benches at the crossings of the specification's ranges, on the")
+    print("netlist named in each line, against the specification's limits.")
+    print()
+    print("Corners:")
+    print("\n".join(legend))
+    print()
+    print("\n".join(lines))
+    print()
+    if problems:
+        print("Cases that miss a row or have no figure:")
+        print("\n".join(f"  {problem}" for problem in problems))
+    else:
+        print("Every case meets every row.")
+    print()
+    print("Rows as signoff sim judged them (worst case of each row):")
+    print(table_path.read_text().rstrip())
+    if incomplete:
+        print("crossings: some cases have no figure, see the table", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
