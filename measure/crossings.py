@@ -3,12 +3,26 @@
 import csv
 import itertools
 import math
+import re
 import sys
 import tomllib
-from collections import defaultdict
+from dataclasses import dataclass
 from pathlib import Path
 
 from measure.data import MeasureError
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+SIMULATOR_ERROR = re.compile(r"^.*(timestep too small|error|aborted).*$", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass
+class Case:
+    row: dict
+    where: str
+    folder: str
+    value: float = None
+    source: str = ""
+    status: str = "no figure"
 
 
 def read_config(path):
@@ -20,21 +34,37 @@ def read_config(path):
     rows = config.get("spec", [])
     if not rows:
         raise MeasureError(f"{path} has no [[spec]] rows")
+    for row in rows:
+        if not row.get("corners"):
+            raise MeasureError(f"row {row['name']} names no corners")
+        unknown = [name for name in row["corners"] if name not in corners]
+        if unknown:
+            raise MeasureError(f"row {row['name']} names unknown corners {', '.join(unknown)}")
     return corners, rows
 
 
-def expected_count(row):
-    combinations = math.prod(len(values) if isinstance(values, list) else 1
-                             for values in row.get("at", {}).values())
-    return len(row["corners"]) * combinations * row.get("samples", 1)
+def expected_cases(row):
+    """Every run of a row as signoff sim labels it (where) and names its folder."""
+    at = row.get("at", {})
+    choices = [values if isinstance(values, list) else [values] for values in at.values()]
+    samples = row.get("samples")
+    for corner in row["corners"]:
+        for combination in itertools.product(*choices):
+            where = " ".join([corner] + [f"{key}={value}" for key, value in zip(at, combination)])
+            folder = "_".join([corner] + [f"{key}_{value}" for key, value in zip(at, combination)])
+            if samples:
+                for sample in range(1, samples + 1):
+                    yield Case(row, f"{where} sample {sample}", f"{folder}_sample_{sample}")
+            else:
+                yield Case(row, where, folder)
 
 
 def read_values(path):
-    """Values by row name, each as (where, value or None, unit, netlist), in file order."""
+    """Values by (row, where) from signoff's values.csv, None where it holds no number."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
-    values = defaultdict(list)
+    values = {}
     with path.open(newline="") as stream:
         reader = csv.DictReader(stream)
         needed = {"row", "where", "value", "unit", "netlist"}
@@ -45,8 +75,28 @@ def read_values(path):
                 value = float(line["value"])
             except ValueError:
                 value = None
-            values[line["row"]].append((line["where"], value, line["unit"], line["netlist"]))
+            values[line["row"], line["where"]] = (value, line["netlist"])
     return values
+
+
+def post_figures(folder):
+    post = folder / "post.log"
+    if not post.is_file():
+        return {}
+    return {name: value for name, value in FIGURE.findall(post.read_text(errors="replace"))}
+
+
+def failed_runs(spec_folder):
+    """(bench/run, reason) of every run folder whose post script printed no figure."""
+    failed = []
+    for run in sorted(path for path in spec_folder.glob("*/*") if path.is_dir()):
+        if post_figures(run):
+            continue
+        log = run / "run.log"
+        match = SIMULATOR_ERROR.search(log.read_text(errors="replace")) if log.is_file() else None
+        reason = match[0].strip() if match else "no post-script figure and no simulator error found"
+        failed.append((f"{run.parent.name}/{run.name}", reason))
+    return failed
 
 
 def judge(row, value):
@@ -57,6 +107,24 @@ def judge(row, value):
     if "max" in row and value > row["max"]:
         return "missed"
     return "met"
+
+
+def fill(case, values, spec_folder):
+    """Value of a case from values.csv, or from its run's post.log where signoff left the row out."""
+    row = case.row
+    if (row["name"], case.where) in values:
+        case.value, case.source = values[row["name"], case.where]
+    else:
+        bench, figure = row["figure"].split(".", 1)
+        text = post_figures(spec_folder / bench / case.folder).get(figure)
+        if text is not None:
+            try:
+                case.value = float(text)
+            except ValueError:
+                case.value = None
+            case.source = "post.log"
+    case.status = judge(row, case.value)
+    return case
 
 
 def limit_text(row):
@@ -79,34 +147,23 @@ def corner_text(corner):
     return f"{corner['process']} MOS, {passive}, {supply}, {corner['temp']:g} C"
 
 
-def tables(corners, rows, values):
-    """Legend, lines of the per-case table, the problems found, and whether any figure is missing."""
-    problems = []
-    incomplete = False
-    entries = []
-    for row in rows:
-        found = values.get(row["name"], [])
-        if len(found) != expected_count(row):
-            incomplete = True
-            problems.append(f"row {row['name']}: {len(found)} values, {expected_count(row)} cases expected")
-        for where, value, unit, netlist in found:
-            status = judge(row, value)
-            incomplete = incomplete or status == "no figure"
-            if status != "met":
-                detail = f" ({value:g} {unit}, {limit_text(row)})" if status == "missed" else ""
-                problems.append(f"{where}: {row['name']} {status}{detail}")
-            entries.append((where, row, value, unit, netlist, status))
+def tables(corners, rows, values, spec_folder):
+    """Legend, lines of the per-case table, and the cases that miss a row or have no figure."""
+    cases = [fill(case, values, spec_folder) for row in rows for case in expected_cases(row)]
+    width = max(len(case.where) for case in cases)
+    lines = [f"{'case':{width}} {'row':22} {'value':>10} {'unit':5} {'limit':>12}  status (source)",
+             f"{'-' * width} {'-' * 22} {'-' * 10} {'-' * 5} {'-' * 12}  {'-' * 24}"]
+    for case in sorted(cases, key=lambda item: item.where):
+        row = case.row
+        text = f"{case.value:10.4g}" if case.value is not None else f"{'-':>10}"
+        source = f" ({case.source})" if case.source else ""
+        lines.append(f"{case.where:{width}} {row['name']:22} {text} {row.get('unit', ''):5} "
+                     f"{limit_text(row):>12}  {case.status}{source}")
 
-    lines = [f"{'case':22} {'row':22} {'value':>10} {'unit':5} {'limit':>18}  status",
-             f"{'-' * 22} {'-' * 22} {'-' * 10} {'-' * 5} {'-' * 18}  {'-' * 20}"]
-    for where, row, value, unit, netlist, status in sorted(entries, key=lambda item: item[0]):
-        text = f"{value:10.4g}" if value is not None else f"{'-':>10}"
-        lines.append(f"{where:22} {row['name']:22} {text} {unit:5} {limit_text(row):>18}  "
-                     f"{status} ({netlist})")
-
-    used = sorted({where.split()[0] for where, *_ in entries})
-    legend = [f"  {name:8} {corner_text(corners[name])}" for name in used if name in corners]
-    return legend, lines, problems, incomplete
+    problems = [case for case in cases if case.status != "met"]
+    used = sorted({case.where.split()[0] for case in cases})
+    legend = [f"  {name:8} {corner_text(corners[name])}" for name in used]
+    return legend, lines, problems
 
 
 def main(argv):
@@ -120,14 +177,16 @@ def main(argv):
         table_path = spec_folder / "table.md"
         if not table_path.is_file():
             raise MeasureError(f"{table_path} is missing")
-        legend, lines, problems, incomplete = tables(corners, rows, values)
+        legend, lines, problems = tables(corners, rows, values, spec_folder)
+        failed = failed_runs(spec_folder)
     except MeasureError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
 
     print(f"Generated by make crossings (measure/crossings.py) from: {command}")
-    print("Each block's short benches at the crossings of the specification's ranges, on the")
-    print("netlist named in each line, against the specification's limits.")
+    print("Each block's short benches at the crossings of the specification's ranges, against")
+    print("the specification's limits. The source is the netlist that signoff names, or post.log")
+    print("for a case that signoff did not judge because another case of its row stopped.")
     print()
     print("Corners:")
     print("\n".join(legend))
@@ -136,13 +195,23 @@ def main(argv):
     print()
     if problems:
         print("Cases that miss a row or have no figure:")
-        print("\n".join(f"  {problem}" for problem in problems))
+        for case in problems:
+            detail = ""
+            if case.status == "missed":
+                value = f"{case.value:g} {case.row.get('unit', '')}".strip()
+                detail = f" ({value}, {limit_text(case.row)})"
+            print(f"  {case.where}: {case.row['name']} {case.status}{detail}")
     else:
         print("Every case meets every row.")
+    if failed:
+        print()
+        print("Runs that stopped without a figure:")
+        print("\n".join(f"  {run}: {reason}" for run, reason in failed))
     print()
     print("Rows as signoff sim judged them (worst case of each row):")
     print(table_path.read_text().rstrip())
-    if incomplete:
+
+    if failed or any(case.status == "no figure" for case in problems):
         print("crossings: some cases have no figure, see the table", file=sys.stderr)
         return 1
     return 0
