@@ -76,13 +76,49 @@ which put 1.67 V across the npn13G2 tails at ff. A copy of the keeper ladder's c
 now sinks from each emitter, which holds the tails at about 1.25 V in power-down at ff.
 During the first 2 ns of a wake at ff the tails still touch 1.603 V.
 
-Pedestal spread grew with the tail caps
+Pedestal spread in the mismatch samples
 ---------------------------------------
 
 The pedestal over 10 mismatch samples at tt (a stretch row) was 4.98 mV worst before the
 0.4 pF tail caps went in and self-heating was turned off in the switches, and 8.58 mV
-after. The two changes have not been separated yet. The nominal pedestal is well under
-3 mV, so the spread comes from mismatch between the two switch pairs.
+after, in sample 6. A rerun of sample 6 showed that neither the tail caps nor the
+switches' self-heating explains its 6.7 mV at 0 V input. That pedestal comes from a
+common-mode step of about +40 mV at the hold edge, and the step differs by 5 to 15 %
+between the two sides.
+
+To find which devices set the difference, mismatch was switched on for one device group at a time (``mm_ok=0`` on every
+other device, pedestal bench at tt, schematic). The kit draws in netlist order, so each
+such run is a fresh draw for its group. The offsets at 0 V input were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group with mismatch
+     - Offset at 0 V, mV
+   * - switch pairs and cascodes (``Qt``, ``Qh``, ``Qhc``)
+     - 2.85, -2.22, -1.83, 1.23 (four seeds)
+   * - followers and dummies
+     - 0.72, -0.77, -0.93, -2.20 (four seeds)
+   * - bias
+     - 0.42
+   * - output buffer
+     - 0.06
+   * - input buffer
+     - 0.05
+   * - hold capacitors
+     - 0.01
+
+With no mismatch at all the figure is 2.10 mV, and all of it is the gain change of
+-1.4 % between track and hold (2.09 mV at 0.25 V). The spread therefore comes from the
+switch pairs first and the followers second. Each HBT instance gets its own 10 % area
+draw in the kit's models whatever its size, so only more instances average it.
+
+One attempt split each ``Qt`` and ``Qh`` into four Nx = 1 units at the same current
+density. Over 10 samples at tt the worst figure went from 8.58 mV to 7.67 mV and the
+spread from 2.2 mV to 1.84 mV (sigma), though the draws differ once the device count
+changes. It was not kept: the row stays missed by more than twice its limit, the gain
+change alone takes 2.1 mV of the 3 mV, and the drawn core would need eight more
+devices. The pedestal stays an unmet stretch row.
 
 Substrate ties refused by the kit's DRC
 ---------------------------------------
