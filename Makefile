@@ -74,7 +74,7 @@ optable: $(STAMP)
 # under runs/ (outside CI); a missed row still writes the record, a missing figure fails
 CROSSINGS_BENCHES := track_ac hold_feedthrough powerdown stress wake capture
 CROSSINGS_RUN := $(SIGNOFF) sim benches/crossings.toml $(CROSSINGS_BENCHES) -j 2 --out build/crossings
-crossings: $(STAMP)
+crossings: $(STAMP) layout
 	-$(CROSSINGS_RUN)
 	$(PYTHON) -m measure.crossings benches/crossings.toml build/crossings/spec $(CROSSINGS_RUN) > runs/crossings.txt
 	cat runs/crossings.txt
