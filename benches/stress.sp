@@ -24,8 +24,19 @@ Rsrc_p sig_p inp 50
 Rsrc_n sig_n inn 50
 
 * clock: 100 MHz, 30 ps 20-80 % edges (50 ps 0-100 %), clkp high is track
-Vclk_p ck_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n)
-Vclk_n ck_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n)
+Vrun_p run_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n)
+Vrun_n run_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n)
+
+* clock parked at the power-down limits, vcc - 2.3 V and vcc - 1.5 V: in track through
+* the first power-down, running from the wake at 30 ns, in hold from 75 ns through the
+* second power-down and 30 ns of its wake. The clock moves between parked and running
+* levels over 2 ns, and only while en is low or after the wake has settled.
+.param park_low={vdd-2.3} park_high={vdd-1.5}
+Vpark park 0 pwl(0 1 27n 1 29n 0 75n 0 77n 1 137n 1 139n 0)
+Vlevel_p level_p 0 pwl(0 {park_high} 65n {park_high} 65.05n {park_low})
+Vlevel_n level_n 0 pwl(0 {park_low} 65n {park_low} 65.05n {park_high})
+Bclk_p ck_p 0 v = v(park) * v(level_p) + (1 - v(park)) * v(run_p)
+Bclk_n ck_n 0 v = v(park) * v(level_n) + (1 - v(park)) * v(run_n)
 Rclk_p ck_p clkp 50
 Rclk_n ck_n clkn 50
 
@@ -33,8 +44,14 @@ xdut vcc 0 vlogic inp inn clkp clkn iref en outp outn tha
 Cload_p outp 0 0.5p
 Cload_n outn 0 0.5p
 
-* 10 Gohm on every node lets the operating point converge with HBT self-heating on
-.option method=gear reltol=1e-4 rshunt=1e10 warn=1
+* Power-down levels as a first guess for the operating point. Without node shunts
+* these nodes carry only the keeper's pA to nA, and Newton can stall far from them.
+.nodeset v(xdut.xbias.keep_top)={vdd-0.48} v(xdut.xbias.keep_upper)={vdd-0.95}
++ v(xdut.xbias.keep_mid)={vdd-1.44} v(xdut.tail_sp)={vdd-1.44} v(xdut.tail_sn)={vdd-1.44}
++ v(xdut.vcasn)={vdd-0.95} v(xdut.h_p)={vdd-0.3} v(xdut.h_n)={vdd-0.3}
+
+* no rshunt: a shunt on every node would outweigh the power-down keeper when cold
+.option method=gear reltol=1e-4 warn=1
 .control
 set wr_singlescale
 set wr_vecnames

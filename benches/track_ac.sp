@@ -31,8 +31,6 @@ xdut vcc 0 vlogic inp inn clkp clkn iref en outp outn tha
 Cload_p outp 0 0.5p
 Cload_n outn 0 0.5p
 
-* 10 Gohm on every node lets the operating point converge with HBT self-heating on
-.option rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames

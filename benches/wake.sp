@@ -33,8 +33,8 @@ xdut vcc 0 vlogic inp inn clkp clkn iref en outp outn tha
 Cload_p outp 0 0.5p
 Cload_n outn 0 0.5p
 
-* 10 Gohm on every node lets the operating point converge with HBT self-heating on
-.option method=gear reltol=1e-4 rshunt=1e10
+* no rshunt: a shunt on every node would outweigh the power-down keeper when cold
+.option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

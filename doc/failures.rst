@@ -33,12 +33,27 @@ Operating point stalls with HBT self-heating
 -------------------------------------------
 
 The whole circuit found no operating point at any corner: the first Newton steps handed
-the kit's thermal nodes a NaN power, and gmin and source stepping both failed. Every deck
-now sets ``rshunt=1e10``, which puts 10 Gohm from each node to ground (under 50 nA in all
-at 3.465 V). After the bias block grew its keepers, the fast corner stalled again, and
-only turning off self-heating in the four switch-pair HBTs cleared it. Those devices are
-current switches, so their own heating does not reach the held value. The followers,
-dummies, input pair and every other HBT keep self-heating.
+the kit's thermal nodes a NaN power, and gmin and source stepping both failed. The decks
+then set ``rshunt=1e10``, which put 10 Gohm from each node to ground. Each of those
+shunts draws about 170 pA, more than the power-down keeper carries at -20 C, so the
+shunts and not the keeper set the power-down levels (the input cascodes reached 2.26 V at
+ss, 1.77 V with ``rshunt=1e13``). The cause of the stall was three precharge capacitors in
+the bias block, whose plates float between two off switches once ``en_late`` has risen.
+Each of them is now tied to its rail by a weak switch outside the wake window, and no
+deck sets ``rshunt``. Without it the operating points of the capture and optable decks
+converged at tt, ss and ff.
+
+Self-heating is still off in the four switch-pair HBTs. With it on and no shunt, the
+operating points of the capture, track_ac, hold_feedthrough, noise, pedestal, wake,
+powerdown and stress decks converged at every corner (operating point only, before the
+later wake-up changes below), but the optable deck (static clock in track) found none at
+ff. What the switches' own heating moves in pedestal, feedthrough and THD has not been
+measured yet.
+
+The power-down operating point without shunts stays fragile. After the wake-up changes
+below, the stress deck at tt finds no operating point (gmin and source stepping fail),
+with or without ``.nodeset`` guesses of the keeper levels, while ss and ff converge. This
+is open.
 
 Switch tails kicked by the bias lines on wake-up
 ------------------------------------------------
@@ -64,17 +79,44 @@ Input cascodes over their limit in power-down
 
 In power-down the replica stack joined ``vcasn`` to the midpoint of the degeneration
 resistor, so ``vcasn`` fell to the pair's floating emitters and the npn13G2v cascodes saw
-2.26 V Vce at ss. The replica now has an hv NMOS switch that opens in power-down, and the
-keeper holds ``vcasn``. At ss the keeper still carries only tens of pA, so the cascodes
-still reach 2.26 V there. This is open, and the stress row lists it.
+2.26 V Vce at ss. The replica now has a switch that opens in power-down, and the keeper
+holds ``vcasn``. With the node shunts gone (see above) the keeper sets ``vcasn`` at ss, and
+it is now taken from the keeper's upper tap, near its working level.
 
-Input-pair tails over 1.6 V in power-down
+Input-pair tails over 1.6 V during a wake
 -----------------------------------------
 
-With their tails off, the pair's emitters float up to a few hundred mV under the inputs,
-which put 1.67 V across the npn13G2 tails at ff. A copy of the keeper ladder's current
-now sinks from each emitter, which holds the tails at about 1.25 V in power-down at ff.
-During the first 2 ns of a wake at ff the tails still touch 1.603 V.
+With their tails off, the pair's emitters float up to a few hundred mV under the inputs.
+A copy of the keeper ladder's current sinks from each emitter and holds the tails at about
+1.1 V in power-down. During a wake the tails still touched 1.600 to 1.603 V at tt and ff
+(stress bench). Two charges lifted the emitters before the tails conducted. The base line
+of the npn tails took about 7 ns to charge from ``XMNF`` alone, while the replica fed the
+emitters from ``vcasn`` from the moment ``en_hv`` rose. The node between the replica's
+diode and its switch floated up to ``vcasn`` in power-down and dumped its charge into the
+emitters when the switch closed. The base line now gets a charge packet from a 0.35 pF
+capacitor at ``en_hv``, so the tails conduct within about a nanosecond. The replica
+switch is now an hv PMOS at the top of the stack, with its n-well on ``vcasn``, so the
+diode sits on the emitters at all times.
+
+Input cascodes over 2.2 V when the tails start early
+----------------------------------------------------
+
+Once the tails started within a nanosecond of ``en_hv``, ``vcasn`` sagged from its keeper
+level of about vcc - 1.4 V while ``b`` was still at ``vcf``, and the cascodes reached
+2.25 V Vce at ff and 2.20 V at ss. ``vcasn`` is now kept at the keeper's upper tap (about
+vcc - 0.95 V) in power-down.
+
+Hold switches over 1.6 V when waking in track
+---------------------------------------------
+
+The stress bench now parks the clock at its power-down limits (vcc - 2.3 V and
+vcc - 1.5 V). Parked in track through a wake, ``Qh`` reached 1.63 V Vce at ff as soon as
+the switch tails started. Its collector ``hc`` floats a few hundred mV under ``vhc``, which
+is pulled to vcc in power-down, so ``hc`` sits near vcc - 0.67 V until the first hold
+phase. Holding ``vhc`` at the keeper's upper tap in power-down cleared it, but then the
+power-down operating point at tt no longer converged, so that change is not in. The clock
+must therefore run, or be parked in hold, from the rise of ``en`` on, and the stress bench
+wakes once with the clock running and once parked in hold. This is open.
 
 Pedestal spread grew with the tail caps
 ---------------------------------------
@@ -83,3 +125,21 @@ The pedestal over 10 mismatch samples at tt (a stretch row) was 4.98 mV worst be
 0.4 pF tail caps went in and self-heating was turned off in the switches, and 8.58 mV
 after. The two changes have not been separated yet. The nominal pedestal is well under
 3 mV, so the spread comes from mismatch between the two switch pairs.
+
+hv MOS gates over the process rating
+------------------------------------
+
+The stress bench prints the largest gate-source voltage of any hv MOS device. It is
+3.53 V at ff (``xshift.xmbufn``) and 3.22 V at ss, against the 3.3 V VGS maximum of the
+SG13G2 Process Specification (sections 2.4 HV-NMOS and 2.5 HV-PMOS). Every hv gate that
+the level shifter and the bias logic drive from rail to rail sees the whole supply, and
+the specification's supply reaches 3.465 V, so the row misses at ff whatever the
+overshoot. A gate drive with a reduced swing is needed. This is open.
+
+Input cascodes over 2.2 V during a fast supply ramp
+--------------------------------------------------
+
+The startup bench ramps vcc from 0 V with ``en`` low. With a 10 ns ramp at ff the input
+cascodes reach 2.28 to 2.31 V Vce, because ``vcasn`` lags the ramp on its 0.6 pF capacitor
+to vee while ``b`` follows vcc through ``R_L``. The 10 us ramp is clean, and the
+power-down current after either ramp is 0.53 to 0.61 uA at ff. This is open.

@@ -5,7 +5,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from measure.data import MeasureError
+from measure.data import MeasureError, read_table
+from measure.netlist import flatten, read_netlist, tokens
 
 HBT_CELLS = {"npn13g2", "npn13g2v", "npn13g2l"}
 HV_MOS_CELLS = {"sg13_hv_nmos", "sg13_hv_pmos"}
@@ -87,3 +88,39 @@ def hv_gate_source(devices, voltage):
         gate, source = (voltage(node, device) for node in device.nodes[1:3])
         result[device.path] = float(np.max(np.abs(gate - source)))
     return result
+
+
+@dataclass
+class SoaCount:
+    count: int
+    notes: list
+    devices: list
+    voltage: object
+
+
+def soa_enabled(netlist):
+    return any("warn=1" in tokens(line) for line in netlist.options)
+
+
+def count_violations(folder, table_name):
+    """ngspice SOA warnings plus HBTs over the reverse Vbe or Vcb limit in one run folder."""
+    netlist = read_netlist(folder / "run.sp", folder)
+    if not soa_enabled(netlist):
+        raise MeasureError("run.sp does not set warn=1, so ngspice checked no SOA limits")
+    warnings = log_warnings(folder / "run.log")
+    devices = flatten(netlist)
+    voltage = NodeVoltages(read_table(folder / table_name))
+    hbts = hbt_stress(devices, voltage)
+    if not hbts:
+        raise MeasureError("the netlist has no HBT instance")
+
+    notes = []
+    violators = [item for item in hbts if item.violates]
+    for (instance, limit), first in warnings.items():
+        notes.append(f"ngspice warning {instance} over {limit}, first {first}")
+    for item in violators:
+        notes.append(f"hbt {item.device.path} reverse vbe {item.reverse_vbe:.3f} V, "
+                     f"vcb {item.vcb:.3f} V")
+    notes.append(f"{len(hbts)} HBTs checked, {len(warnings)} ngspice SOA warnings, "
+                 f"{len(violators)} HBTs over the reverse Vbe or Vcb limit")
+    return SoaCount(len(warnings) + len(violators), notes, devices, voltage)

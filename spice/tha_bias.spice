@@ -23,18 +23,23 @@ XM0 mirror_drain mirror_gate vee vee sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3
 * 100 uA alone needs some 20 ns to charge the tail_s gates. Each line therefore takes
 * a charge packet from a capacitor held at a rail in power-down. The capacitors are
 * connected only from en_hv to en_late, so they do not slow the lines later.
+* Outside that window every capacitor is tied to its rail, because a plate left
+* floating between two off switches has no operating point without a shunt.
 XCGATEPRE gate_pre vee cap_cmim w=17.3u l=17.3u ; 0.45 pF, shares to about 0.9 V
 XMGATEPREUP gate_pre en_hv vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; recharges in power-down
 XMGATEPREA gate_pre_mid en_hv gate_pre vee sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; shares within 0.5 ns
 XMGATEPREB mirror_gate en_late_b gate_pre_mid vee sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; shares within 0.5 ns
+XMGATEPREKEEP gate_pre en_late_b vcc vcc sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds it at vcc once the window closes
 XCCASPRE cascode_pre vee cap_cmim w=8.2u l=8.2u ; 0.1 pF, shares to about 1.6 V
 XMCASPREUP cascode_pre en_hv vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; recharges in power-down
 XMCASPREA cascode_pre_mid en_hv cascode_pre vee sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; shares within 0.5 ns
 XMCASPREB cascode_gate en_late_b cascode_pre_mid vee sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; shares within 0.5 ns
+XMCASPREKEEP cascode_pre en_late_b vcc vcc sg13_hv_pmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds it at vcc once the window closes
 XCPBIASPRE pbias_pre vee cap_cmim w=14.1u l=14.1u ; 0.3 pF, pulls pbias to about vcc - 1 V
 XMPBIASPREDN pbias_pre en_hv_b vee vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; empties it in power-down
 XMPBIASPREA pbias_pre_mid en_hv_b pbias_pre vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; shares within 0.5 ns
 XMPBIASPREB pbias en_late pbias_pre_mid vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; shares within 0.5 ns
+XMPBIASPREKEEP pbias_pre en_late vee vee sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds it at vee once the window closes
 
 * PMOS reference
 XMPFC pbias cascode_gate pbias_mid vee sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 1 unit, 100 uA into XMPB
@@ -52,6 +57,12 @@ XQREF npn_base npn_base ref_emitter vee npn13G2 Nx=1 ; 300 uA, smallest emitter
 XRREF ref_emitter vee vee rppd w=2u l=2.8u ; 400 ohm, XRTP drop plus the density step
 XCBASE npn_base vee cap_cmim w=26u l=26u ; 1 pF, else the tail looks like 40 fF
 XMBASEDN npn_base en_hv_b vee vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small line
+* XMNF alone takes some 7 ns to charge XCBASE. Until the npn tails conduct, the
+* replica feeds the pair's emitters from vcasn and lifts them past 1.6 V above vee,
+* so a charge packet from XCBASEPRE starts the tails at en_hv.
+XCBASEPRE base_pre vee cap_cmim w=15.2u l=15.2u ; 0.35 pF, shares to about 0.8 V
+XMBASEPREUP base_pre en_hv vcc vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; recharges in power-down
+XMBASEPRE npn_base en_hv base_pre vee sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; shares within 0.5 ns
 
 * input pair tails
 * XQREF runs at 0.3 mA per emitter unit against 0.75 mA here, so the ratio drifts by
@@ -73,7 +84,7 @@ XMDN tail_dn_mid mirror_gate vee vee sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=
 * which the keeper is far too weak to hold.
 * When the switches close, the tail_s drains rise and kick the gate line up through
 * Cgd. XCKICK couples the falling en_late_b back to cancel most of it.
-XCKICK en_late_b mirror_gate cap_cmim w=7.3u l=7.3u ; 80 fF, trimmed at tt
+XCKICK en_late_b mirror_gate cap_cmim w=7.3u l=7.3u ; 80 fF, a fixed value chosen at tt
 XMSPON tail_sp en_late tail_sp_drain vee sg13_hv_nmos w=160u l=0.6u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u ; about 40 mV at 4.5 mA
 XMSP tail_sp_drain mirror_gate vee vee sg13_hv_nmos w=450u l=0.5u ng=45 as=87p ad=87p ps=477.4u pd=477.4u ; 45 units, no room for a cascode
 XCTAILP tail_sp vee cap_cmim w=16.3u l=16.3u ; 0.4 pF
@@ -133,9 +144,12 @@ XMKTN tail_n keep_low2 vee vee sg13_hv_nmos w=0.9u l=2u ng=1 as=0.306p ad=0.306p
 
 * keeper switches
 * vcasn is released at en_hv, not at en_late, because XMCASN drives it from then on
-* and the ladder could not hold it anyway.
+* and the ladder could not hold it anyway. It is kept one step higher than the
+* switch emitters, near its working level, because the pair's tails start within
+* a nanosecond of en_hv. From the mid node it would sag under the replica's first
+* current, and the cascodes would see more than 2.2 V while b is still at vcf.
 XMKSP tail_sp en_late keep_mid vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries leakage only
 XMKSN tail_sn en_late keep_mid vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries leakage only
-XMKCASN vcasn en_hv keep_mid vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries leakage only
+XMKCASN vcasn en_hv keep_upper vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries leakage only
 
 .ends tha_bias

@@ -18,8 +18,9 @@ XQd_n2 vcf d_p h_n vee npn13G2 Nx=3
 XQd_n3 vcf d_p h_n vee npn13G2 Nx=3
 
 * switch pairs: clkp high is track
-* Self-heating is off in the switches only. With it on, the operating point at
-* 105 C stalls in ngspice, and a current switch's Vbe never reaches the held value.
+* Self-heating is off in the switches only. With it on, ngspice finds no operating
+* point for a static track clock at ff. What their heating moves in the held value
+* has not been measured.
 XQt_p h_p clkp tail_sp vee npn13G2 Nx=4 selft=0  ; 4.5 mA
 XQh_p hc_p clkn tail_sp vee npn13G2 Nx=4 selft=0
 XQhc_p b_p vhc hc_p vee npn13G2 Nx=4          ; keeps Qh under 1.6 V when cold

@@ -18,12 +18,18 @@ XQcas_n b_p vcasn col_n vee npn13G2v Nx=2 le=5u
 * replica of the pair's bias
 * vcasn sits a Vbe of the cascode plus 0.68 V above the emitter midpoint,
 * so the pair keeps about 0.6 V of Vce over corners and common mode
-XRshift vcasn rep vee rppd w=1u l=26u         ; 6.8 kohm at the 100 uA fed into vcasn
-XQrep rep rep rep_emitter vee npn13G2v Nx=1 le=1u  ; near the cascode's current density
+XRshift rep_top rep vee rppd w=1u l=26u       ; 6.8 kohm at the 100 uA fed into vcasn
+XQrep rep rep em vee npn13G2v Nx=1 le=1u      ; near the cascode's current density
+
+* replica switch
 * The switch opens the replica in power-down, so the keeper can hold vcasn near
 * 2 V. Left closed, it would drag vcasn down to the pair's floating emitters and put
-* the cascodes over their 2.2 V limit.
-XMrep rep_emitter en_hv em vee sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; 40 mV at 100 uA
+* the cascodes over their 2.2 V limit. It sits at the top of the stack because a
+* node between the diode and em would float up to vcasn in power-down and dump its
+* charge into the pair's emitters at wake-up, lifting the npn tails past 1.6 V.
+XMrepinvp rep_off en_hv vcf vcf sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrepinvn rep_off en_hv vee vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMrep rep_top rep_off vcasn vcasn sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; n-well on vcasn, about 60 mV at 100 uA
 XCcas vcasn vee cap_cmim w=20u l=20u          ; 0.6 pF keeps the cascode bases quiet
 
 * loads
