@@ -44,9 +44,6 @@ Rpin_p pin_p xdut.h_p 1meg noisy=0
 Rpin_n pin_n xdut.h_n 1meg noisy=0
 Iprobe_p 0 xdut.h_p dc 0 ac 0
 Iprobe_n 0 xdut.h_n dc 0 ac 0
-
-* 10 Gohm on every node lets the operating point converge with HBT self-heating on
-.option rshunt=1e10
 .control
 set wr_singlescale
 set wr_vecnames
