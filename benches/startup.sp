@@ -35,7 +35,7 @@ Cload_p outp 0 0.5p
 Cload_n outn 0 0.5p
 
 * no rshunt: a shunt on every node would outweigh the power-down keeper when cold
-.option method=gear reltol=1e-4 warn=1
+.option method=gear reltol=1e-4 warn=1 maxwarns=1000000
 .control
 set wr_singlescale
 set wr_vecnames

@@ -43,17 +43,19 @@ Each of them is now tied to its rail by a weak switch outside the wake window, a
 deck sets ``rshunt``. Without it the operating points of the capture and optable decks
 converged at tt, ss and ff.
 
-Self-heating is still off in the four switch-pair HBTs. With it on and no shunt, the
-operating points of the capture, track_ac, hold_feedthrough, noise, pedestal, wake,
-powerdown and stress decks converged at every corner (operating point only, before the
-later wake-up changes below), but the optable deck (static clock in track) found none at
-ff. What the switches' own heating moves in pedestal, feedthrough and THD has not been
-measured yet.
+Self-heating is still off in the four switch-pair HBTs of the schematic core. The
+extracted core carries no such setting, so every run on it has self-heating on in the
+switches.
 
-The power-down operating point without shunts stays fragile. After the wake-up changes
-below, the stress deck at tt finds no operating point (gmin and source stepping fail),
-with or without ``.nodeset`` guesses of the keeper levels, while ss and ff converge. This
-is open.
+The stress deck later found no operating point at tt or ff (gmin and source stepping
+both failed) while ss converged. The cause was its own ``.nodeset`` of the power-down
+levels: the first Newton step from zero hands the thermal nodes a NaN power at every
+corner, and dynamic gmin stepping recovers from that only when no node is forced. Without
+the ``.nodeset`` the stress deck converges at tt, ss and ff through dynamic gmin stepping.
+One node did float between two off devices in power-down: the replica diode's anode in
+the input buffer sat between the open replica switch and the diode's reverse leakage
+(0.78 V at tt, 1.31 V at ff). A small NMOS now ties it to the emitter midpoint in
+power-down.
 
 Switch tails kicked by the bias lines on wake-up
 ------------------------------------------------
@@ -109,14 +111,65 @@ vcc - 0.95 V) in power-down.
 Hold switches over 1.6 V when waking in track
 ---------------------------------------------
 
-The stress bench now parks the clock at its power-down limits (vcc - 2.3 V and
-vcc - 1.5 V). Parked in track through a wake, ``Qh`` reached 1.63 V Vce at ff as soon as
-the switch tails started. Its collector ``hc`` floats a few hundred mV under ``vhc``, which
-is pulled to vcc in power-down, so ``hc`` sits near vcc - 0.67 V until the first hold
-phase. Holding ``vhc`` at the keeper's upper tap in power-down cleared it, but then the
-power-down operating point at tt no longer converged, so that change is not in. The clock
-must therefore run, or be parked in hold, from the rise of ``en`` on, and the stress bench
-wakes once with the clock running and once parked in hold. This is open.
+The stress bench parks the clock at its power-down limits (vcc - 2.3 V and vcc - 1.5 V).
+Parked in track through a wake, ``Qh`` reached 1.63 V Vce at ff as soon as the switch
+tails started. Its collector ``hc`` floats a few hundred mV under ``vhc``, and ``vhc`` was
+pulled to vcc in power-down, so ``hc`` sat near vcc - 0.3 V and came down only in the
+first hold phase. With the clock running, the first tail current of a hold phase took
+``Qh`` to 1.80 V at tt and 1.88 V at ff before ``hc`` was discharged.
+
+In power-down the ``vhc`` divider now opens at both ends (``XMVHCUP`` at the top) and a
+keeper switch (``XMKVHC``) holds ``vhc`` at the keeper's top tap, about vcc - 0.5 V. ``hc`` then rests
+at vcc - 0.8 V to vcc - 0.6 V at tt, and the drop of ``vhc`` on waking couples it down by
+another 0.3 V before the tails start. The ``vhc`` capacitor is split between vcc and vee, so a fast vcc ramp
+leaves ``vhc`` near that level too. The stress bench now wakes three times: from a long
+power-down with the clock parked in track, after a short one parked in hold, and with
+the clock running.
+
+SOA warnings cut off after five lines
+-------------------------------------
+
+ngspice prints at most ``maxwarns`` lines (5 unless set) of each kind of SOA warning in a
+run, counted over every instance, and then stays silent. The stress bench therefore saw
+only the first few ``Qh`` lines of the first wake. With ``maxwarns`` raised, the design as
+it was before the changes in this section showed ``Qt`` at 1.72 V Vce at tt and ff for
+about 5 ns after entering power-down, besides the known ``Qh`` overshoot at the first
+wake. The stress and startup decks now set ``maxwarns=1000000``, and the measurement
+fails when the log holds as many lines of one kind as ``maxwarns`` allows.
+
+Hold nodes above their working level at the first tail current
+--------------------------------------------------------------
+
+Until the switch tails start, ``vcf`` carries only the input stage, so ``b`` and the
+hold nodes sat about 0.1 V above their working levels. The wake sinks also let go at
+``en_late_b``, a few hundred ps before the tails conducted, and the hold nodes floated
+up by another 0.1 V. The first tail current then took ``Qt`` to 1.62 V and ``Qhc`` to
+1.63 V Vce at tt. A 330 ohm preload now draws about the tails' 7 mA from ``vcf`` over
+the wake window, and both the preload and the wake sinks let go on ``release_b``, an
+inverter on the rising ``en_late`` that switches after the tails conduct.
+
+Switch tails and hold cascodes on entering power-down
+-----------------------------------------------------
+
+On entering power-down the input stage released ``b`` about as fast as ``en_late``
+stopped the switch tails, and once they stopped the tail nodes stayed near 0.7 V while
+the hold nodes rose with ``b``. ``Qt`` passed 1.6 V for several ns. Three changes went
+in. The pull-up of ``pbias`` and the discharge of the npn base line now wait for
+``en_late`` to fall (``XMPBUPLATE``, ``XMBASEDNLATE``), so the tails stop first. An NMOS
+follower from the keeper's upper tap lifts each tail node near the keeper level within
+a nanosecond (``XMTFP``, ``XMTFN``, switched off at ``en_late``). In power-down it stays
+below the keeper's mid level only while nothing pushes the upper tap up. When ``vhc``
+was held at the upper tap, it pushed the tap up in the slow startup ramp at ff, and the
+followers took the parked hold switch 3 mV past its 1.0 V reverse Vbe limit, so ``vhc``
+is held at the top tap instead.
+
+``Qhc`` still reaches about 1.67 V Vce at tt for 2 to 3 ns after entering power-down.
+``b`` rises to vcc within 2 ns, while ``hc`` sits at its working level (near vcc - 1.8 V)
+and can rise only through ``Qhc`` as ``vhc`` rises, which the keeper does in tens of ns.
+``hc`` can be lowered only by ``Qh``, so its power-down level must lie between
+vcc - 1.6 V (for ``Qhc`` with ``b`` at vcc) and vcc - 0.75 V (for ``Qh`` when a wake
+starts in track). A fast pull-up of ``vhc`` that stops inside that window needs a
+reference that the power-down keeper, at nA, cannot give. This is open.
 
 Pedestal spread in the mismatch samples
 ---------------------------------------
@@ -194,6 +247,11 @@ Input cascodes over 2.2 V during a fast supply ramp
 --------------------------------------------------
 
 The startup bench ramps vcc from 0 V with ``en`` low. With a 10 ns ramp at ff the input
-cascodes reach 2.28 to 2.31 V Vce, because ``vcasn`` lags the ramp on its 0.6 pF capacitor
-to vee while ``b`` follows vcc through ``R_L``. The 10 us ramp is clean, and the
-power-down current after either ramp is 0.53 to 0.61 uA at ff. This is open.
+cascodes reached 2.28 to 2.31 V Vce, because ``vcasn`` lagged the ramp on its 0.6 pF
+capacitor to vee while ``b`` followed vcc through ``R_L``. The keeper's nA cannot move that
+capacitor in a 10 ns ramp, nor in a 10 us ramp when cold. The capacitor is now split,
+0.42 pF to ``vcf`` and 0.18 pF to vee, near the keeper's ratio of ``vcasn`` to vcc. The
+``vhc`` capacitor is split the same way (1.55 pF to vcc, 0.45 pF to vee). With 1.4 pF
+of it on vcc, ``Qhc`` reached 1.63 V at the end of the 10 ns ramp at ss, and with 1.7 pF the
+followers on the tail nodes rose with the keeper and took the parked hold switch to
+1.08 V reverse Vbe in the 10 us ramp at tt.

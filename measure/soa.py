@@ -1,6 +1,7 @@
 """Safe-operating-area checks of the HBTs and high-voltage MOS devices."""
 
 import re
+from collections import Counter
 from dataclasses import dataclass
 
 import numpy as np
@@ -12,6 +13,8 @@ HBT_CELLS = {"npn13g2", "npn13g2v", "npn13g2l"}
 HV_MOS_CELLS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 REVERSE_VBE_LIMIT = 1.0
 VCB_LIMIT = 3.8
+# ngspice counts SOA lines for each kind of limit over the whole run and stops at this
+DEFAULT_MAXWARNS = 5
 
 # ngspice prints "Instance: <name> Model: <model> [Time: <t>] <what> has exceeded <Limit>=<value>"
 WARNING = re.compile(
@@ -19,11 +22,10 @@ WARNING = re.compile(
     r"(?P<value>.*?)\s*\bhas exceeded\s+(?P<limit>\w+)\s*=\s*\S+.*$", re.IGNORECASE)
 
 
-def log_warnings(path):
-    """First warning for each instance and kind of limit in an ngspice log, as text."""
+def _soa_lines(path):
+    """(instance, limit, text) of every SOA warning line in an ngspice log."""
     if not path.is_file():
         raise MeasureError(f"{path.name} is missing in {path.parent}")
-    warnings = {}
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         text = line.strip()
         if not (text.lower().startswith("instance:") or "has exceeded" in text.lower()):
@@ -31,10 +33,38 @@ def log_warnings(path):
         match = WARNING.match(text)
         if not match:
             raise MeasureError(f"{path.name} line {number} is an SOA line that cannot be read: {text}")
-        key = (match["instance"].lower(), match["limit"].lower())
         when = f" at {match['time']} s" if match["time"] else ""
-        warnings.setdefault(key, match["value"].replace("=", " ") + when)
+        yield match["instance"].lower(), match["limit"].lower(), match["value"].replace("=", " ") + when
+
+
+def log_warnings(path):
+    """First warning for each instance and kind of limit in an ngspice log, as text."""
+    warnings = {}
+    for instance, limit, text in _soa_lines(path):
+        warnings.setdefault((instance, limit), text)
     return warnings
+
+
+def warning_cap(netlist):
+    """ngspice's maxwarns, the number of SOA lines it prints for each kind of limit."""
+    cap = DEFAULT_MAXWARNS
+    for line in netlist.options:
+        for item in tokens(line):
+            if item.startswith("maxwarns="):
+                try:
+                    cap = int(float(item.split("=", 1)[1]))
+                except ValueError:
+                    raise MeasureError(f"run.sp sets an unreadable {item}") from None
+    return cap
+
+
+def check_not_capped(path, cap):
+    """Fail when ngspice may have stopped printing SOA lines of some kind."""
+    counts = Counter(limit for _, limit, _ in _soa_lines(path))
+    for limit, count in counts.items():
+        if count >= cap:
+            raise MeasureError(f"{path.name} holds {count} {limit} lines, as many as maxwarns={cap} "
+                               f"lets ngspice print, so later warnings went unreported")
 
 
 class NodeVoltages:
@@ -108,6 +138,7 @@ def count_violations(folder, table_name):
     if not soa_enabled(netlist):
         raise MeasureError("run.sp does not set warn=1, so ngspice checked no SOA limits")
     warnings = log_warnings(folder / "run.log")
+    check_not_capped(folder / "run.log", warning_cap(netlist))
     devices = flatten(netlist)
     voltage = NodeVoltages(read_table(folder / table_name))
     hbts = hbt_stress(devices, voltage)

@@ -45,7 +45,10 @@ XMPBIASPREKEEP pbias_pre en_late vee vee sg13_hv_nmos w=0.5u l=5u ng=1 as=0.17p 
 XMPFC pbias cascode_gate pbias_mid vee sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 1 unit, 100 uA into XMPB
 XMPF pbias_mid mirror_gate vee vee sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; 1 unit, 100 uA into XMPB
 XMPB pbias pbias vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; same cell as the output buffer sources
-XMPBUP pbias en_hv vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds a 1 pF line
+* On entering power-down pbias is released only once en_late has fallen, so the switch
+* tails stop before the input stage lets b and the hold nodes rise to vcc.
+XMPBUP pbias en_hv pbias_up vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds a 1 pF line
+XMPBUPLATE pbias_up en_late vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; in series with XMPBUP
 
 * vcasn source
 XMCASN vcasn pbias vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 1:1 with XMPB
@@ -56,7 +59,9 @@ XRNF npn_feed npn_base vee rppd w=1u l=15u ; 4 kohm brings the drain near the pb
 XQREF npn_base npn_base ref_emitter vee npn13G2 Nx=1 ; 300 uA, smallest emitter
 XRREF ref_emitter vee vee rppd w=2u l=2.8u ; 400 ohm, XRTP drop plus the density step
 XCBASE npn_base vee cap_cmim w=26u l=26u ; 1 pF, else the tail looks like 40 fF
-XMBASEDN npn_base en_hv_b vee vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small line
+* XMBASEDNLATE holds off the discharge until en_late has fallen, like XMPBUPLATE.
+XMBASEDN npn_base en_hv_b base_down vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small line
+XMBASEDNLATE base_down en_late_b vee vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; waits for the switch tails to stop
 * XMNF alone takes some 7 ns to charge XCBASE. Until the npn tails conduct, the
 * replica feeds the pair's emitters from vcasn and lifts them past 1.6 V above vee,
 * so a charge packet from XCBASEPRE starts the tails at en_hv.
@@ -93,20 +98,44 @@ XMSN tail_sn_drain mirror_gate vee vee sg13_hv_nmos w=450u l=0.5u ng=45 as=87p a
 XCTAILN tail_sn vee cap_cmim w=16.3u l=16.3u ; 0.4 pF
 
 * wake sinks
-XMHPT tail_hp en_late_b tail_hp_mid vee sg13_hv_nmos w=3u l=0.6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; sets about 0.85 mA, small drain
+XMHPT tail_hp release_b tail_hp_mid vee sg13_hv_nmos w=3u l=0.6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; sets about 0.85 mA, small drain
 XMHPB tail_hp_mid en_hv vee vee sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wider than XMHPT
-XMHNT tail_hn en_late_b tail_hn_mid vee sg13_hv_nmos w=3u l=0.6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; sets about 0.85 mA, small drain
+XMHNT tail_hn release_b tail_hn_mid vee sg13_hv_nmos w=3u l=0.6u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; sets about 0.85 mA, small drain
 XMHNB tail_hn_mid en_hv vee vee sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wider than XMHNT
+
+* vcf preload
+* Until the switch tails start, vcf carries only the input stage, so b and the hold
+* nodes sit about 0.1 V above their working levels, and the first tail current took
+* Qt and Qhc over 1.6 V. Over the wake window a resistor draws about the tails' share.
+XRPRE vcf preload_top vee rppd w=10u l=11.5u ; about 330 ohm, 7 mA with the switches
+XMPRET preload_top release_b preload_bottom vee sg13_hv_nmos w=40u l=0.6u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; off with the wake sinks
+XMPREB preload_bottom en_hv vee vee sg13_hv_nmos w=40u l=0.6u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; opens in power-down
+
+* wake release
+* The wake sinks and the preload let go on the rising en_late, after the tails
+* conduct. Released at en_late_b, a few hundred ps earlier, they let b and the hold
+* nodes float back up by 0.1 V.
+XMRELP release_b en_late vcc vcc sg13_hv_pmos w=16u l=0.5u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; strong side, so it lets go late
+XMRELN release_b en_late vee vee sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; empties about 100 fF of gates
 
 * vhc rail
 * A mirrored current alone would move the drop with the rppd corners by 0.11 V.
 * Part of it therefore comes from the XRVHCT/XRVHCB divider, whose ratio holds.
-XRVHCT vcc vhc vee rppd w=2u l=20.9u ; 2.7 kohm, 1.2 V drop with the sink and XRVHCB
+* In power-down the divider opens at both ends and XMKVHC holds vhc at the keeper's
+* top tap. Pulled up to vcc, vhc let the hold switches' collectors creep up to
+* vcc - 0.3 V, and the first tail current of a wake put Qh over 1.6 V. At the upper
+* tap it pushed the tap up in a slow vcc ramp, and the tail followers with it.
+XMVHCUP vhc_top en_hv_b vcc vcc sg13_hv_pmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; about 20 mV at 0.45 mA
+XRVHCT vhc_top vhc vee rppd w=2u l=20.9u ; 2.7 kohm, 1.2 V drop with the sink and XRVHCB
 XRVHCB vhc vhc_bottom vee rppd w=2u l=69u ; 9 kohm, a fifth of vcc across XRVHCT
 XMVHCON vhc_bottom en_hv vee vee sg13_hv_nmos w=2u l=0.6u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 250 uA switch
 XMVHCC vhc cascode_gate vhc_mid vee sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 2 units, 200 uA
 XMVHC vhc_mid mirror_gate vee vee sg13_hv_nmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u ; 2 units, 200 uA
-XCVHC vcc vhc cap_cmim w=36.5u l=36.5u ; 2 pF, rides out the 15 uA base current pulses
+* Split, so that in a fast vcc ramp vhc rises at 0.78 of its rate. Much lower, the
+* hold cascodes pass 1.6 V as b rises with vcc. All on vcc, vhc would ride near vcc
+* until leakage brought it down, and a wake soon after the ramp would stress Qh.
+XCVHC vcc vhc cap_cmim w=32.1u l=32.1u ; 1.55 pF, with XCVHCDN rides out the 15 uA base current pulses
+XCVHCDN vhc vee cap_cmim w=17.3u l=17.3u ; 0.45 pF
 
 * en_late delay
 XRLATE en_hv late_rc vee rppd w=1u l=54u ; 14 kohm, about 20 ns with XCLATE
@@ -122,8 +151,8 @@ XMLATE1N late_skew late_rc late_stack vee sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p
 XMLATE1NE late_stack en_hv vee vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; in series with the weak side
 XMLATE2P late_sharp late_skew vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; light load on late_skew
 XMLATE2N late_sharp late_skew vee vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load on late_skew
-XMLATE3P en_late_b late_sharp vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; drives XMLATE4 and the wake sinks
-XMLATE3N en_late_b late_sharp vee vee sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives XMLATE4 and the wake sinks
+XMLATE3P en_late_b late_sharp vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; drives XMLATE4 and the precharge switches
+XMLATE3N en_late_b late_sharp vee vee sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives XMLATE4 and the precharge switches
 XMLATE4P en_late en_late_b vcc vcc sg13_hv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 1 pF of switch gates
 XMLATE4N en_late en_late_b vee vee sg13_hv_nmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 1 pF of switch gates
 
@@ -142,6 +171,16 @@ XMKN3 keep_low2 keep_low2 vee vee sg13_hv_nmos w=0.9u l=2u ng=1 as=0.306p ad=0.3
 XMKTP tail_p keep_low2 vee vee sg13_hv_nmos w=0.9u l=2u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u ; 1:1 with XMKN3
 XMKTN tail_n keep_low2 vee vee sg13_hv_nmos w=0.9u l=2u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u ; 1:1 with XMKN3
 
+* switch tail pull-ups
+* When the tails stop, tail_s is left near 0.7 V while the hold nodes rise with b to
+* vcc - 0.3 V, so Qt passed 1.6 V for several ns before the keeper caught up. An NMOS
+* follower from keep_upper lifts each tail node near the keeper level at once. Each
+* side has its own, because a shared drain would join tail_sp and tail_sn in operation.
+XMTUPP tail_up_p en_late vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; off in operation
+XMTFP tail_up_p keep_upper tail_sp vee sg13_hv_nmos w=10u l=0.6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; mA while far below, nA near the keeper level
+XMTUPN tail_up_n en_late vcc vcc sg13_hv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; off in operation
+XMTFN tail_up_n keep_upper tail_sn vee sg13_hv_nmos w=10u l=0.6u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u ; mA while far below, nA near the keeper level
+
 * keeper switches
 * vcasn is released at en_hv, not at en_late, because XMCASN drives it from then on
 * and the ladder could not hold it anyway. It is kept one step higher than the
@@ -151,5 +190,6 @@ XMKTN tail_n keep_low2 vee vee sg13_hv_nmos w=0.9u l=2u ng=1 as=0.306p ad=0.306p
 XMKSP tail_sp en_late keep_mid vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries leakage only
 XMKSN tail_sn en_late keep_mid vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries leakage only
 XMKCASN vcasn en_hv keep_upper vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries leakage only
+XMKVHC vhc en_hv keep_top vcc sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; carries leakage only
 
 .ends tha_bias

@@ -30,7 +30,12 @@ XQrep rep rep em vee npn13G2v Nx=1 le=1u      ; near the cascode's current densi
 XMrepinvp rep_off en_hv vcf vcf sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrepinvn rep_off en_hv vee vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMrep rep_top rep_off vcasn vcasn sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.36u pd=20.76u  ; n-well on vcasn, about 60 mV at 100 uA
-XCcas vcasn vee cap_cmim w=20u l=20u          ; 0.6 pF keeps the cascode bases quiet
+* With the switch open, rep would sit between it and the diode's reverse leakage.
+XMreptie rep rep_off em vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds the diode at 0 V in power-down
+* In power-down only the keeper's nA holds vcasn, so in a fast vcc ramp the split of
+* its capacitor sets it. All to vee, vcasn lagged and the cascodes saw 2.3 V.
+XCcas vcf vcasn cap_cmim w=16.7u l=16.7u      ; 0.42 pF, with XCcasdn keeps the cascode bases quiet
+XCcasdn vcasn vee cap_cmim w=11u l=11u         ; 0.18 pF, near the keeper's ratio of vcasn to vcc
 
 * loads
 XRl_p vcf b_p vee rppd w=6u l=2.3u            ; 111 ohm: 0.33 V at 3 mA, 0.5 V hold step at 4.5 mA

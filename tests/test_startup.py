@@ -16,7 +16,7 @@ def write_columns(path, columns):
 
 
 def case_run(folder, supplies=None, window="t_start 2e-6\nt_stop 4e-6\n"):
-    # the stress case's follower takes 1.2 V of reverse Vbe and no other HBT is over a limit
+    # the stress case warns of Vce on two HBTs, and one takes 1.2 V of reverse Vbe
     for name in ("run.sp", "cells.spice", "run.log"):
         shutil.copy(CASES / "stress" / name, folder)
     time = np.linspace(0, 4e-6, 5)
@@ -39,7 +39,7 @@ def test_current_after_the_ramp_and_soa_count(tmp_path):
     case_run(tmp_path)
     report = startup.measure(tmp_path)
     assert report.figures["startup_current_ua"] == pytest.approx(2.4, rel=1e-6)
-    assert report.figures["startup_soa_violations"] == 2
+    assert report.figures["startup_soa_violations"] == 3
     assert "supply vcc 2 uA after the ramp" in report.notes
 
 

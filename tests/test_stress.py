@@ -42,12 +42,13 @@ def test_case_netlist_flattens_like_ngspice(tmp_path):
 
 
 @pytest.mark.parametrize("changes, count", [
-    ({}, 2),
-    ({"em": [0, 0, 1.8, 0]}, 1),
-    ({"vcc": [0, 4.7, 2.5, 0.5]}, 3),
+    ({}, 3),
+    ({"em": [0, 0, 1.8, 0]}, 2),
+    ({"vcc": [0, 4.7, 2.5, 0.5]}, 4),
 ])
 def test_soa_count(tmp_path, changes, count):
-    # reverse Vbe of x1.xq2 is 1.2 V, and 4.7 V on vcc puts 3.9 V across both collector-base junctions
+    # run.log warns of Vce on x1.xcore.xqf_p and x1.xq2; reverse Vbe of x1.xq2 is 1.2 V, and
+    # 4.7 V on vcc puts 3.9 V across both collector-base junctions
     case_run(tmp_path, **changes)
     report = stress.measure(tmp_path)
     assert report.figures["soa_violations"] == count
@@ -72,6 +73,9 @@ def edit(path, old, new):
     (lambda folder: (folder / "cells.spice").unlink(), "cells.spice is missing"),
     (lambda folder: edit(folder / "run.log", "Vce_max=1.6", "Vce_max"), "cannot be read"),
     (lambda folder: edit(folder / "run.sp", "warn=1", "warn=0"), "warn=1"),
+    (lambda folder: edit(folder / "run.sp", "maxwarns=1000", "maxwarns=183"), "unreported"),
+    (lambda folder: edit(folder / "run.sp", "maxwarns=1000", ""), "maxwarns=5"),
+    (lambda folder: edit(folder / "run.sp", "maxwarns=1000", "maxwarns=many"), "unreadable"),
 ])
 def test_stress_failures(tmp_path, damage, message):
     case_run(tmp_path)

@@ -2,7 +2,7 @@ SOA counter case: one follower driven past its Vce limit
 .lib cornerHBT.lib hbt_typ
 .lib cornerMOShv.lib mos_tt
 .include cells.spice
-.option warn=1 maxwarns=3
+.option warn=1 maxwarns=1000
 
 VCC vcc 0 pwl(0 0 1n 2.5 2n 2.5 3n 0.5)
 VB bias 0 0.8
