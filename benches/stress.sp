@@ -1,13 +1,12 @@
-* stress: power-down and wake with the clock parked in track, parked in hold and running, and a 1 Vppd 1 GHz overdrive
+* stress: power-down, wake in track and in hold, then a 1 Vppd 1 GHz overdrive
 .include ../spice/tha.spice
 
 .param vcm=1.5
 
-* supplies: power-down until 30 ns, 70 to 107 ns and 200 to 230 ns
+* supplies: power-down until 30 ns (wake in track), again 70 to 107 ns (wake in hold)
 Vcc vcc 0 {vdd}
 Vlogic vlogic 0 {vdd_logic}
-Ven en 0 pwl(0 0 30n 0 30.05n {vdd_logic} 70n {vdd_logic} 70.05n 0 107n 0 107.05n {vdd_logic}
-+ 200n {vdd_logic} 200.05n 0 230n 0 230.05n {vdd_logic})
+Ven en 0 pwl(0 0 30n 0 30.05n {vdd_logic} 70n {vdd_logic} 70.05n 0 107n 0 107.05n {vdd_logic})
 
 * reference: kit hv PMOS source from its own supply, so its share is counted
 Vrefsup refsup 0 {vdd}
@@ -16,7 +15,7 @@ Iref_set refg 0 100u
 XMref_diode refg refg refbias refbias sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 XMref iref refg refsup refsup sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 
-* input: 200 mV differential DC, then from 150 ns on a 1 Vppd 1 GHz sine
+* input: 200 mV differential DC, then from 150 ns a 1 Vppd 1 GHz sine
 Vdc_p dc_p 0 pwl(0 {vcm+0.1} 140n {vcm+0.1} 145n {vcm})
 Vdc_n dc_n 0 pwl(0 {vcm-0.1} 140n {vcm-0.1} 145n {vcm})
 Vsig_p sig_p dc_p sin(0 0.25 1e9 150n)
@@ -29,12 +28,11 @@ Vrun_p run_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n)
 Vrun_n run_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n)
 
 * clock parked at the power-down limits, vcc - 2.3 V and vcc - 1.5 V: in track through
-* the first power-down and 30 ns of its wake, in hold from 75 ns through the second
-* power-down and 30 ns of its wake, and running through the third. The clock moves
-* between parked and running levels over 2 ns, and only while en is low or after the
-* wake has settled.
+* the first power-down, running from the wake at 30 ns, in hold from 75 ns through the
+* second power-down and 30 ns of its wake. The clock moves between parked and running
+* levels over 2 ns, and only while en is low or after the wake has settled.
 .param park_low={vdd-2.3} park_high={vdd-1.5}
-Vpark park 0 pwl(0 1 60n 1 62n 0 75n 0 77n 1 137n 1 139n 0)
+Vpark park 0 pwl(0 1 27n 1 29n 0 75n 0 77n 1 137n 1 139n 0)
 Vlevel_p level_p 0 pwl(0 {park_high} 65n {park_high} 65.05n {park_low})
 Vlevel_n level_n 0 pwl(0 {park_low} 65n {park_low} 65.05n {park_high})
 Bclk_p ck_p 0 v = v(park) * v(level_p) + (1 - v(park)) * v(run_p)
@@ -51,7 +49,7 @@ Cload_n outn 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 290n 0 5p
+tran 5p 200n 0 5p
 wrdata stress.txt all
 rusage time > cputime.txt
 .endc

@@ -74,7 +74,8 @@ With a 5 ns ``en_late`` delay the input stage was still off when the switch tail
 started: ``b`` sat near vcc, the wake sinks could only pull the hold nodes to 2.5 V, and
 ``Qt`` reached 2.16 V Vce (stress bench, tt). The input tails and ``vhc`` take 15 to 20 ns
 to settle, so ``en_late`` now follows ``en_hv`` by about 20 ns. The wake-up error at the
-first sample 50 ns after release stays under 0.02 mV at every corner.
+first sample 50 ns after release is 0.003 mV at tt, 0.049 mV at ss and 0.053 mV at ff
+(wake bench, extracted core, with the wake changes further down).
 
 Input cascodes over their limit in power-down
 ---------------------------------------------
@@ -116,15 +117,22 @@ Parked in track through a wake, ``Qh`` reached 1.63 V Vce at ff as soon as the s
 tails started. Its collector ``hc`` floats a few hundred mV under ``vhc``, and ``vhc`` was
 pulled to vcc in power-down, so ``hc`` sat near vcc - 0.3 V and came down only in the
 first hold phase. With the clock running, the first tail current of a hold phase took
-``Qh`` to 1.80 V at tt and 1.88 V at ff before ``hc`` was discharged.
+``Qh`` to 1.80 V at tt and 1.88 V at ff (node voltages of the stress run, extracted core)
+before ``hc`` was discharged.
 
 In power-down the ``vhc`` divider now opens at both ends (``XMVHCUP`` at the top) and a
 keeper switch (``XMKVHC``) holds ``vhc`` at the keeper's top tap, about vcc - 0.5 V. ``hc`` then rests
 at vcc - 0.8 V to vcc - 0.6 V at tt, and the drop of ``vhc`` on waking couples it down by
-another 0.3 V before the tails start. The ``vhc`` capacitor is split between vcc and vee, so a fast vcc ramp
-leaves ``vhc`` near that level too. The stress bench now wakes three times: from a long
-power-down with the clock parked in track, after a short one parked in hold, and with
-the clock running.
+another 0.3 V before the tails start. The ``vhc`` capacitor is split between vcc and vee,
+so a fast vcc ramp leaves ``vhc`` near that level too. The stress bench still wakes once
+with the clock running after a power-down parked in track, and once parked in hold.
+
+A clock parked in track through a wake is still not tolerated. In a variant of the
+stress bench that kept the clock parked in track until 30 ns after the wake, ``Qh``
+reached 1.60 V at tt and 1.61 V at ff, and ``Qhc`` 1.61 V at tt, at the first hold edge
+(extracted core). ``hc`` stays at its power-down level through the parked track phase,
+about 0.6 V above where it sits in normal tracking, and the first hold edge has to
+discharge it. So the clock must run, or be parked in hold, from the rise of ``en`` on.
 
 SOA warnings cut off after five lines
 -------------------------------------

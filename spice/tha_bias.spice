@@ -49,6 +49,7 @@ XMPB pbias pbias vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12
 * tails stop before the input stage lets b and the hold nodes rise to vcc.
 XMPBUP pbias en_hv pbias_up vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds a 1 pF line
 XMPBUPLATE pbias_up en_late vcc vcc sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; in series with XMPBUP
+XMPBUPTIE pbias_up en_hv_b vcc vcc sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; ties the node between the two off switches while enabled
 
 * vcasn source
 XMCASN vcasn pbias vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u ; 1:1 with XMPB
@@ -62,6 +63,7 @@ XCBASE npn_base vee cap_cmim w=26u l=26u ; 1 pF, else the tail looks like 40 fF
 * XMBASEDNLATE holds off the discharge until en_late has fallen, like XMPBUPLATE.
 XMBASEDN npn_base en_hv_b base_down vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small line
 XMBASEDNLATE base_down en_late_b vee vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; waits for the switch tails to stop
+XMBASEDNTIE base_down en_hv vee vee sg13_hv_nmos w=0.5u l=0.6u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; ties the node between the two off switches while enabled
 * XMNF alone takes some 7 ns to charge XCBASE. Until the npn tails conduct, the
 * replica feeds the pair's emitters from vcasn and lifts them past 1.6 V above vee,
 * so a charge packet from XCBASEPRE starts the tails at en_hv.
