@@ -35,6 +35,7 @@ Cload_p outp 0 0.5p
 Cload_n outn 0 0.5p
 
 * no rshunt: a shunt on every node would outweigh the power-down keeper when cold
+* maxwarns: ngspice stops printing SOA lines of a kind after 5 unless told otherwise
 .option method=gear reltol=1e-4 warn=1 maxwarns=1000000
 .control
 set wr_singlescale

@@ -55,7 +55,17 @@ the ``.nodeset`` the stress deck converges at tt, ss and ff through dynamic gmin
 One node did float between two off devices in power-down: the replica diode's anode in
 the input buffer sat between the open replica switch and the diode's reverse leakage
 (0.78 V at tt, 1.31 V at ff). A small NMOS now ties it to the emitter midpoint in
-power-down.
+power-down. The later power-down changes put two switches in series in the ``pbias``
+pull-up and in the base line's discharge (see below). The node between each pair sat
+between two off switches while enabled, and the track_ac and hold_feedthrough decks
+found no operating point at tt until a small switch tied each of them to its rail.
+With those ties, every deck's operating point converges at tt, ss and ff on the
+extracted core (``op`` of each deck's circuit, capture, track_ac, hold_feedthrough,
+wake, powerdown, stress, startup, noise and pedestal).
+
+At ff the stress transient then stopped at the first tail current of the wake with a
+step size of 6e-24 s (ngspice "timestep too small" in an input-pair HBT). The stress
+deck now sets ``abstol=1e-13``, and the run completes at every corner.
 
 Switch tails kicked by the bias lines on wake-up
 ------------------------------------------------
@@ -171,13 +181,16 @@ was held at the upper tap, it pushed the tap up in the slow startup ramp at ff, 
 followers took the parked hold switch 3 mV past its 1.0 V reverse Vbe limit, so ``vhc``
 is held at the top tap instead.
 
-``Qhc`` still reaches about 1.67 V Vce at tt for 2 to 3 ns after entering power-down.
-``b`` rises to vcc within 2 ns, while ``hc`` sits at its working level (near vcc - 1.8 V)
-and can rise only through ``Qhc`` as ``vhc`` rises, which the keeper does in tens of ns.
-``hc`` can be lowered only by ``Qh``, so its power-down level must lie between
-vcc - 1.6 V (for ``Qhc`` with ``b`` at vcc) and vcc - 0.75 V (for ``Qh`` when a wake
-starts in track). A fast pull-up of ``vhc`` that stops inside that window needs a
-reference that the power-down keeper, at nA, cannot give. This is open.
+``Qhc`` still passes 1.6 V for 2 to 3 ns after entering power-down (1.6003 V at tt and
+ss in the ngspice check, about 1.67 V between its terminals), and at ss ``Qhc_p`` reaches
+1.624 V at the first hold edge after the wake with the clock running (stress bench,
+extracted core; ff is clean). On entering power-down ``b`` rises to vcc within 2 ns,
+while ``hc`` sits at its working level (near vcc - 1.8 V) and can rise only through
+``Qhc`` as ``vhc`` rises, which the keeper does in tens of ns. ``hc`` can be lowered only
+by ``Qh``, so its power-down level must stay above vcc - 1.6 V (for ``Qhc`` with ``b`` at
+vcc) and yet wake near its working level (for the first hold edge, about vcc - 1.5 V at
+ss). A fast pull-up of ``vhc`` that stops inside that window needs a reference that the
+power-down keeper, at nA, cannot give. This is open.
 
 Pedestal spread in the mismatch samples
 ---------------------------------------
