@@ -45,7 +45,28 @@ converged at tt, ss and ff.
 
 Self-heating is still off in the four switch-pair HBTs of the schematic core. The
 extracted core carries no such setting, so every run on it has self-heating on in the
-switches.
+switches. Without ``selft=0`` the operating point of every sign-off deck converges on the
+schematic at tt, ss and ff (``op`` of each deck, the transients were not run), but the
+optable deck (static clock in track) still finds none at ff, so the setting stays.
+What the switches' own heating moves, on the schematic at tt with no mismatch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ``selft=0`` in the switches
+     - Self-heating on
+   * - pedestal (pedestal bench)
+     - 2.10 mV
+     - 1.76 mV
+   * - hold feedthrough at 1 GHz
+     - -61.78 dB
+     - -61.80 dB
+   * - THD at 1.015625 GHz (capture)
+     - -57.05 dBc
+     - -57.14 dBc
+
+The pedestal falls by 0.34 mV, and feedthrough and THD move by 0.1 dB or less.
 
 The stress deck later found no operating point at tt or ff (gmin and source stepping
 both failed) while ss converged. The cause was its own ``.nodeset`` of the power-down
@@ -84,7 +105,7 @@ With a 5 ns ``en_late`` delay the input stage was still off when the switch tail
 started: ``b`` sat near vcc, the wake sinks could only pull the hold nodes to 2.5 V, and
 ``Qt`` reached 2.16 V Vce (stress bench, tt). The input tails and ``vhc`` take 15 to 20 ns
 to settle, so ``en_late`` now follows ``en_hv`` by about 20 ns. The wake-up error at the
-first sample 50 ns after release is 0.003 mV at tt, 0.049 mV at ss and 0.053 mV at ff
+first sample 50 ns after release is 0.004 mV at tt, 0.049 mV at ss and 0.054 mV at ff
 (wake bench, extracted core, with the wake changes further down).
 
 Input cascodes over their limit in power-down
