@@ -4,7 +4,8 @@ Design review
 The plan was reviewed twice before any circuit was designed, by reading and hand
 calculation only. This table keeps every fault that held for the plan, with the change
 it caused and the test that now covers it. The statuses come from the sign-off run made
-before this commit and from ``make optable``, all on the schematic.
+before this commit, with the core extracted, except where a status names the first
+schematic run (the sign-off run of the first cut) or ``make optable`` (schematic).
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +25,7 @@ before this commit and from ``make optable``, all on the schematic.
        replica diode and a resistor stacked on the midpoint of the degeneration
        resistor, so the pair's Vce follows the common mode and temperature. The lower
        buffer gain (0.6) and hold step (0.5 V) also give more room.
-     - ``track_ac`` at every corner: 9.45 GHz worst (ss), met. ``make optable``
+     - ``track_ac`` at every corner on the extracted core: 8.99 GHz worst (ss), met. ``make optable``
        prints the pair's and the cascode's Vce and Vbc at tt, ss, ff and 105 C at
        3.135 V: the pair keeps 0.61 to 0.67 V at common mode.
    * - R2
@@ -35,8 +36,9 @@ before this commit and from ``make optable``, all on the schematic.
      - Each dummy base is driven by an npn13G2v follower from the opposite ``b``. The
        dummy has 9 units against the follower's 8, for its lower junction capacitance
        in hold, and both are split into matched instances.
-     - ``hold_feedthrough`` at every corner: -68.7 dB worst (ss), met;
-       ``feedthrough_mismatch``: -61.7 dB worst of 5 samples, met.
+     - ``hold_feedthrough`` at every corner, referred to the track-mode output, on
+       the extracted core: -59.5 dB worst (ss), met; ``feedthrough_mismatch``: -54.9 dB
+       worst of 5 samples, met.
    * - R3
      - An npn-driven ``vcf`` at vcc - 0.35 V forward-biases the follower's
        base-collector junction at the positive peak, and its load switches between
@@ -54,9 +56,11 @@ before this commit and from ``make optable``, all on the schematic.
      - In power-down a weak keeper holds the switch emitters and ``vcasn`` near
        vcc - 1.45 V. On wake the rails and input stage start first, gated 0.85 mA sinks
        pull each hold node to b - Vbe, and the switch tails start about 20 ns later.
-     - ``stress`` releases power-down once in track and once in hold, at every corner:
-       still two warnings a corner (input-pair tails at 1.600 to 1.603 V during a
-       wake at tt and ff, input cascodes at 2.26 V in power-down at ss), pending.
+     - ``stress`` wakes once with the clock running and once parked in hold, at every
+       corner, with the clock at its power-down limits before: 0 events at ff, 2 at tt
+       and ss (hold-switch cascodes at 1.6000 to 1.6003 V on entering power-down, and
+       1.624 V at ss at the first hold edge after a wake), pending. ``startup`` ramps
+       vcc in 10 ns and 10 us: no event.
    * - R5
      - A clock running in sleep toggles nine flops and draws about 21 uA at ff.
      - serious
@@ -71,34 +75,38 @@ before this commit and from ``make optable``, all on the schematic.
      - ``stress`` also counts every HBT whose reverse Vbe exceeds 1.0 V or whose Vcb
        exceeds 3.8 V at any saved instant.
      - ``stress`` at every corner counts none over these limits; the unit test with a
-       1.2 V reverse Vbe passes.
+       1.2 V reverse Vbe passes. The decks now raise ngspice's ``maxwarns``, which
+       had hidden every SOA line of a kind after the fifth, and the count fails if
+       the cap is reached.
    * - R7
      - At ff the hold edge on falling inputs and the cascode node leave about 1 dB of
        THD margin.
      - minor
      - 4.5 mA switch current, a light ``b`` node, THD kept per corner.
-     - ``capture`` at every corner: -53.99 dBc worst (ff), met.
+     - ``capture`` at every corner on the extracted core: -54.20 dBc worst (ff), met.
    * - R8
      - The split tails put their noise straight across the pair (0.7 to 0.9 mV), and
        the 10 % HBT area mismatch gives a 2 to 3 mV pedestal.
      - minor
      - Budgets corrected. ``noise`` lists the largest contributors, and ``pedestal``
        runs its mismatch samples.
-     - ``noise``: 281 uV worst (ff), met. ``pedestal``: 8.58 mV worst of 10 mismatch
-       samples, missed (stretch rows).
+     - ``noise``, now taken at the hold nodes: 518 uV worst (ff), missed. ``pedestal``:
+       5.93 mV worst of 10 mismatch samples, missed (stretch rows).
    * - R9
      - The main batch is 80 to 110 CPU minutes, and control logic on transistors in
        every deck would multiply it.
      - minor
      - Only ``wake``, ``powerdown`` and ``stress`` are to include the control logic.
-     - CI prints each bench's CPU time and the run's wall time: 96 CPU minutes in
-       about 13 minutes on 8 cores.
+     - CI prints each bench's CPU time and the run's wall time: 75 CPU minutes of
+       ngspice analysis in the whole-circuit run, 13 minutes on 6 cores.
    * - R10
      - Rail-driven hv gates hold 3.465 V against a 3.3 V rating.
      - minor
      - Every rail-driven hv device is drawn at L = 0.6 um (NMOS) or 0.5 um (PMOS).
-     - ``stress`` prints the largest hv |Vgs| (``hv_vgs_max``): 3.53 V at ff, on the level
-       shifter's buffer NMOS ``xmbufn``.
+     - ``stress`` prints the largest hv |Vgs| (``hv_vgs_max``), and the row ``hv_gate``
+       holds it to the 3.3 V maximum of the SG13G2 Process Specification (sections 2.4
+       and 2.5): 3.54 V at ff and 3.38 V at tt, missed and pending. A reduced-swing
+       enable drive was tried and not kept.
    * - S1
      - After a first wake the gated clock stops with the synchroniser at 1 and the
        counter at 0, so on the next wake ``ready`` rises at once.
@@ -112,12 +120,12 @@ before this commit and from ``make optable``, all on the schematic.
        npn13G2 limit.
      - serious
      - The drive followers are npn13G2v (limit 2.2 V), fed from ``vcf``.
-     - ``stress``: the drive followers reach 1.90 V Vce at ss against their 2.2 V
-       limit, with no warning. ``make optable`` shows 1.74 V in a static hold at ss.
+     - ``stress``: no warning on the drive followers at any corner. In the first
+       schematic run they reached 1.90 V Vce at ss against their 2.2 V limit. ``make optable`` shows 1.74 V in a static hold at ss.
    * - S3
      - With a buffer gain of 1 and a 0.6 V hold step, a 1 Vppd overdrive puts the
        follower at 1.67 V Vce when cold and the dummy at 1.1 V reverse Vbe.
      - serious
      - Gain about 0.6 (111 ohm ``R_L``, 2 x 164 ohm ``R_E``) and a 0.5 V hold step.
-     - ``stress`` with its 1 Vppd 1 GHz overdrive: followers reach 1.41 V Vce and the
+     - ``stress`` with its 1 Vppd 1 GHz overdrive, first schematic run: followers reach 1.41 V Vce and the
        dummies 0.71 V reverse Vbe at worst (ss).

@@ -283,7 +283,19 @@ The stress bench prints the largest gate-source voltage of any hv MOS device. It
 SG13G2 Process Specification (sections 2.4 HV-NMOS and 2.5 HV-PMOS). Every hv gate that
 the level shifter and the bias logic drive from rail to rail sees the whole supply, and
 the specification's supply reaches 3.465 V, so the row misses at ff whatever the
-overshoot. A gate drive with a reduced swing is needed. This is open.
+overshoot. A gate drive with a reduced swing is needed. After the power-down repairs it
+is 3.54 V at ff and 3.38 V at tt, on ``xbias.xmbasednlate``.
+
+One attempt split every enable line into an NMOS gate line from vee to ``vcc_gate`` and a
+PMOS gate line from ``vee_gate`` to vcc, each rail a diode drop from its supply (0.32 V
+and 0.39 V at ff, about 0.6 V at ss), with a second latch in the level shifter and in the
+delay chain for the PMOS lines. On its own it brought the figure to 3.20 V at ff, 2.86 V
+at tt and 2.60 V at ss, and the power-down, wake and start-up benches kept their rows
+(power-down current 1.37 uA at ff, up from 0.57 uA, through the rails' bleed). It was not
+kept: with en high no enabled deck (capture, track_ac, hold_feedthrough) found its
+operating point at any corner, with ngspice stalling at the npn reference ``xqref``, both
+on its own and merged with the power-down repairs, and ``vcc_gate`` sagged to 1.9 to 2.3 V at ss. The row stays open
+with this attempt recorded.
 
 Input cascodes over 2.2 V during a fast supply ramp
 --------------------------------------------------

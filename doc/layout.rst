@@ -117,9 +117,11 @@ Every pin is a label on metal in the top cell.
 Results
 -------
 
-``signoff run signoff/tha_core.toml`` passed on this layout on 2026-12-20 (SIGNOFF PASS).
-The kit's DRC deck found no error and LVS matched. The row ``core_feedthrough`` simulates the
-extracted core with the other blocks on their schematics.
+``signoff run signoff/tha_core.toml`` passed on this layout on 2026-12-20 (SIGNOFF PASS),
+in the run made before this commit. The kit's DRC deck found no error and LVS matched.
+The row ``core_feedthrough`` simulates the extracted core with the other blocks on their
+schematics. The feedthrough is the held output at 1 GHz against the track-mode output at
+the same frequency.
 
 .. list-table::
    :header-rows: 1
@@ -128,51 +130,47 @@ extracted core with the other blocks on their schematics.
      - Hold feedthrough, 1 GHz
      - Limit
    * - tt
-     - -67.3 dB
+     - -59.8 dB
      - -50 dB
    * - ss
-     - -66.8 dB
+     - -59.5 dB
      - -50 dB
    * - ff
-     - -67.7 dB
+     - -59.7 dB
      - -50 dB
 
-The whole-circuit configuration simulates the extracted core too. These single runs of
-``signoff sim signoff/tha.toml BENCH --corner CORNER --samples 0`` were made with it on
-the same day. They are not a whole sign-off run, and no mismatch sample was run.
+The whole-circuit configuration simulates the extracted core too. In its run on the
+same day (``signoff run signoff/tha.toml``) the core gave these figures, with the other
+blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - Corner
-     - Extracted core
-     - Schematic, last whole run
+     - tt
+     - ss
+     - ff
      - Limit
    * - ``hold_feedthrough``
-     - ss
-     - -66.8 dB
-     - -68.7 dB
+     - -59.8 dB
+     - -59.5 dB
+     - -59.7 dB
      - at most -50 dB
-   * - ``track_ac``
-     - ss
-     - 9.03 GHz
-     - 9.45 GHz
+   * - ``track_ac``, bandwidth
+     - 10.1 GHz
+     - 9.0 GHz
+     - 10.8 GHz
      - at least 3 GHz
    * - ``capture``, THD at 1.015625 GHz
-     - tt
-     - -57.3 dBc
-     - not recorded at tt
-     - at most -50 dBc
-   * - ``capture``, THD at 1.015625 GHz
-     - ff
-     - -54.6 dBc
-     - -54.0 dBc
+     - -57.4 dBc
+     - -58.1 dBc
+     - -54.2 dBc
      - at most -50 dBc
 
 The extracted netlist carries no ``selft`` parameter, so the switch HBTs ``Qt`` and
-``Qh`` run with self-heating in every extracted simulation, unlike the schematic. Every
-extracted run above found its operating point.
+``Qh`` run with self-heating in every extracted simulation, unlike the schematic, where
+they keep ``selft=0`` (see the design failures document, Operating point stalls with HBT
+self-heating). Every extracted run above found its operating point.
 
 Planted fault
 -------------
@@ -181,4 +179,4 @@ Planted fault
 to the hold-node trunk and straps it over the column on Metal4, as if to lower its
 resistance. DRC and LVS still pass, but the coupling from ``b`` onto its own hold node
 grows to 18.4 fF a side, which the dummies do not cancel. In the run above the fault
-lifted the feedthrough to -46.2 to -45.7 dB at the three corners, so the row failed.
+lifted the feedthrough to -38.9 to -37.7 dB at the three corners, so the row failed.

@@ -20,7 +20,8 @@ XQd_n3 vcf d_p h_n vee npn13G2 Nx=3
 * switch pairs: clkp high is track
 * Self-heating is off in the switches only. With it on, ngspice finds no operating
 * point for a static track clock at ff. Their heating lowers the pedestal by 0.3 mV
-* at tt and moves feedthrough and THD by 0.1 dB or less.
+* at tt and moves feedthrough and THD by 0.1 dB or less. The extracted core carries
+* no selft, so every run on the drawn core has it on.
 XQt_p h_p clkp tail_sp vee npn13G2 Nx=4 selft=0  ; 4.5 mA
 XQh_p hc_p clkn tail_sp vee npn13G2 Nx=4 selft=0
 XQhc_p b_p vhc hc_p vee npn13G2 Nx=4          ; keeps Qh under 1.6 V when cold

@@ -18,28 +18,38 @@ A differential track-and-hold, delivered as hard IP on IHP SG13G2, for the sampl
 
 ## Results
 
-All figures below come from `signoff run signoff/tha.toml` on 2026-12-20 (the run made before this commit: SIGNOFF OPEN, 97 CPU minutes in 12.7 minutes on 8 cores), on the schematic of every block (no layout is drawn yet), at the corners of the specification: tt (3.3 V, 27 C), ss (3.135 V, -20 C, slow models) and ff (3.465 V, 105 C, fast models). Mismatch rows use fixed-seed samples at tt.
+All figures below come from `signoff run signoff/tha.toml` and `signoff run signoff/tha_core.toml` on 2026-12-20 (the runs made before this commit: SIGNOFF OPEN and SIGNOFF PASS, 75 CPU minutes in 13 minutes on 6 cores for the first). Every whole-circuit bench simulates the drawn core from its extracted netlist and the other blocks on their schematics, at the corners of the specification: tt (3.3 V, 27 C), ss (3.135 V, -20 C, slow models) and ff (3.465 V, 105 C, fast models). Mismatch rows use fixed-seed samples at tt. signoff's own table calls every row of a configuration of kind `models` "on the schematic", but the cells of each run hold `tha_core` as extracted by Magic, which is what the Status column says.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| THD at 1.015625 GHz, 0.5 Vppd, 32 samples at 100 MS/s | at most -50 dBc | -53.99 dBc | ff | met, schematic |
-| THD, 5 mismatch samples | at most -50 dBc | -53.08 dBc | tt, sample 4 | met, schematic |
-| Track-mode bandwidth, input pins to hold capacitors | at least 3 GHz | 9.45 GHz | ss | met, schematic |
-| Hold-mode feedthrough at 1 GHz | at most -50 dB | -68.7 dB | ss | met, schematic |
-| Feedthrough, 5 mismatch samples | at most -50 dB | -61.7 dB | tt, sample 3 | met, schematic |
-| Wake-up error, first sample 50 ns after release | at most 2.5 mV | 0.016 mV | ff | met, schematic |
-| Power-down current | at most 5 uA | 0.67 uA | ff | met, schematic |
-| Active power | at most 80 mW | 61.6 mW | tt | met, schematic |
-| SINAD at 15.625 MHz (function, tt) | at least 44 dB | 59.0 dB | tt | met, schematic |
-| SINAD at 15.625 MHz (function, every corner) | at least 44 dB | 57.1 dB | ff | met, schematic |
-| Track-mode peaking to 20 GHz | at most 1 dB | 0.21 dB | tt | met, schematic |
-| HBT safe-operating-area warnings | 0 | 2 | every corner | missed, schematic (pending) |
+| THD at 1.015625 GHz, 0.5 Vppd, 32 samples at 100 MS/s | at most -50 dBc | -54.20 dBc | ff | met, extracted core |
+| THD, 5 mismatch samples | at most -50 dBc | -55.88 dBc | tt, sample 1 | met, extracted core |
+| Track-mode bandwidth, input pins to hold capacitors | at least 3 GHz | 8.99 GHz | ss | met, extracted core |
+| Hold-mode feedthrough at 1 GHz, against the track-mode output | at most -50 dB | -59.49 dB | ss | met, extracted core |
+| Feedthrough, 5 mismatch samples | at most -50 dB | -54.89 dB | tt, sample 2 | met, extracted core |
+| Feedthrough, core configuration (`core_feedthrough`) | at most -50 dB | -59.49 dB | ss | met, extracted core |
+| Wake-up error, first sample 50 ns after release | at most 2.5 mV | 0.054 mV | ff | met, extracted core |
+| Power-down current | at most 5 uA | 0.57 uA | ff | met, extracted core |
+| Active power | at most 80 mW | 61.6 mW | tt | met, extracted core |
+| SINAD at 15.625 MHz (function, tt) | at least 44 dB | 59.2 dB | tt | met, extracted core |
+| SINAD at 15.625 MHz (function, every corner) | at least 44 dB | 57.3 dB | ff | met, extracted core |
+| Track-mode peaking to 20 GHz | at most 1 dB | 0.20 dB | tt | met, extracted core |
+| HBT safe-operating-area events | 0 | 2 | tt and ss (0 at ff) | missed, extracted core (pending) |
+| Start-up: SOA events on a 10 ns or 10 us vcc ramp, with and without `vdd_logic` | 0 | 0 | every case | met, extracted core |
+| Start-up: power-down current after the ramp | at most 5 uA | 0.61 uA | ff | met, extracted core |
+| hv MOS gate-source voltage, against the 3.3 V maximum of the SG13G2 Process Specification (sections 2.4 and 2.5) | at most 3.3 V | 3.54 V | ff (3.38 V at tt) | missed, extracted core (pending) |
 | Model against transistors, THD | at most 3 dB | not built | | pending |
 | Control logic bench, reset test, route, slack | | not built | | pending |
-| Output noise (stretch, an estimate) | at most 400 uV | 281 uV | ff | met, schematic |
-| Pedestal, 10 mismatch samples (stretch) | at most 3 mV | 8.58 mV | tt, sample 6 | missed, schematic |
+| Output noise (stretch, an estimate) | at most 400 uV | 518 uV | ff | missed, extracted core |
+| Pedestal, 10 mismatch samples (stretch) | at most 3 mV | 5.93 mV | tt, sample 4 | missed, extracted core |
 
-The THD, bandwidth and feedthrough rows are set by the specification on the extracted core. The core was drawn after this run, so the table shows them on the schematic only. Since then every whole-circuit bench simulates the extracted core, and its first figures are in the layout document (Drawn sampling core, Results). The noise figure is an estimate from track-mode `.noise` integrated to 20 GHz plus kT/C, because ngspice has no periodic noise analysis.
+The core configuration also passed the kit's DRC with no error and LVS with a match, and its planted layout fault was caught (-37.7 dB at ff). The drawn core is described in the layout document (Drawn sampling core). The start-up and gate-voltage rows are the project's own, beyond the specification.
+
+The two SOA events at tt and ss are hold-switch cascodes `Qhc` that pass 1.6 V Vce by tenths of a millivolt for 2 to 3 ns after entering power-down, and at ss one of them reaches 1.624 V at the first hold edge after a wake with the clock running. The gate-voltage row misses because every hv gate that the level shifter and the bias logic drive from rail to rail sees the whole supply. The design failures document records the attempts at both (Hold switches over 1.6 V when waking in track, Switch tails and hold cascodes on entering power-down, hv MOS gates over the process rating).
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It is the track-mode `.noise` at the hold nodes integrated to 20 GHz and scaled to the output, plus kT/C of the hold-node capacitance measured in the same run (1.04 pF a side at ff), plus the output buffer's own noise in hold. Feedthrough is referred to the track-mode output at the same frequency, so the buffer's roll-off at 1 GHz (a track gain of 0.42 from the pins) does not flatter it.
+
+The corner crossings (slow and cold, fast and hot at low supply, passives against transistors, input common mode at 1.45 V and 1.55 V, and the worst THD mismatch seed at ff) are run by `make crossings` outside CI and recorded in `runs/crossings.txt`. In its last record every bandwidth, feedthrough, power-down and wake-up figure that ran is met, the SOA count misses there too (2 to 4 events), and three runs stopped in ngspice without a figure. `signoff/pending` lists them.
 
 ## Using it
 
@@ -51,6 +61,7 @@ Two commands do everything, including the set-up of the Python packages that the
 | `make check` | runs the unit tests (pytest), then `signoff run` on every configuration in `signoff/`, and prints the ngspice CPU time of each bench |
 | `make layout` | draws the sampling core from the kit's PCells in Magic and writes `build/layout/tha_core.gds`; `make check` runs it first |
 | `make picture` | redraws the picture of the drawn core in `doc/` |
+| `make crossings` | runs the short benches at the crossings of the specification's ranges, on the extracted core, and records them in `runs/crossings.txt` (outside CI) |
 | `make optable` | operating-point table of every HBT at tt, ss, ff and at 105 C with 3.135 V, recorded in `runs/optable.txt` (outside CI) |
 
 The project needs the sign-off tool `signoff`, ngspice 45, Magic, KLayout (with its Python module under `$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet.
@@ -62,7 +73,7 @@ The project needs the sign-off tool `signoff`, ngspice 45, Magic, KLayout (with 
 | vcc, vee | 3.135 V to 3.465 V, 0 V | analog supply, ground and substrate |
 | vdd_logic | 1.08 V to 1.32 V | supply of the level shifter's input side |
 | inp, inn | 1.5 V common mode, 0.5 Vppd differential full scale | input, DC-coupled |
-| clkp, clkn | high vcc - 1.75 V, low vcc - 2.15 V | sample clock, 100 MHz, `clkp` high is track |
+| clkp, clkn | high vcc - 1.75 V, low vcc - 2.15 V; in power-down each anywhere from vcc - 2.3 V to vcc - 1.5 V | sample clock, 100 MHz, `clkp` high is track; from the rise of `en` it must run or be parked in hold (`clkn` high) |
 | iref | 100 uA into the pin | bias reference, pulled to vcc in power-down |
 | en | 1.2 V CMOS, high is active | enable |
 | outp, outn | about vcc - 0.4 V common mode | held output, 0.5 pF load per pin |
@@ -74,9 +85,9 @@ The gain from the input pins to the held output is about 0.6. The held different
 | Cell | File | Contents |
 |---|---|---|
 | `tha_input_buffer` | `spice/tha_input_buffer.spice` | npn13G2 pair (Nx = 4, 3 mA a side), 2 x 164 ohm degeneration, npn13G2v cascodes biased from a replica on the degeneration midpoint, 111 ohm loads from `vcf`, npn13G2v followers that drive the dummies |
-| `tha_core` | `spice/tha_core.spice` | per side: follower (2 x Nx = 4), dummy (3 x Nx = 3), track and hold switches with the hold switch's cascode, 1 pF cap_cmim in two units |
+| `tha_core` | `spice/tha_core.spice` | per side: follower (2 x Nx = 4), dummy (3 x Nx = 3), track and hold switches with the hold switch's cascode, 1 pF cap_cmim in two units; drawn in Magic by `layout/tha_core.tcl` and simulated from its extraction |
 | `tha_output_buffer` | `spice/tha_output_buffer.spice` | hv PMOS source followers with their n-wells on their sources, 1 mA hv PMOS current sources |
-| `tha_bias` | `spice/tha_bias.spice` | cascoded NMOS mirror from `iref`, npn tails for the input pair, hv NMOS tails elsewhere, `vcf`, `vhc` and `vcasn`, power-down switches, the power-down keeper, and the delayed enable that starts the switch tails about 20 ns after the rest |
+| `tha_bias` | `spice/tha_bias.spice` | cascoded NMOS mirror from `iref`, npn tails for the input pair, hv NMOS tails elsewhere, `vcf`, `vhc` and `vcasn`, power-down switches, the power-down keeper that holds `vcasn`, `vhc` and the tail nodes, the `vcf` preload over a wake, and the delayed enable that starts the switch tails about 20 ns after the rest |
 | `tha_level_shifter` | `spice/tha_level_shifter.spice` | 1.2 V to 3.3 V level shifter that falls to power-down when `vdd_logic` is lost |
 | `tha` | `spice/tha.spice` | top cell with estimated wire loads |
 
