@@ -22,10 +22,14 @@ WARNING = re.compile(
     r"(?P<value>.*?)\s*\bhas exceeded\s+(?P<limit>\w+)\s*=\s*\S+.*$", re.IGNORECASE)
 
 
-def _soa_lines(path):
+def soa_lines(path):
     """(instance, limit, text) of every SOA warning line in an ngspice log."""
     if not path.is_file():
         raise MeasureError(f"{path.name} is missing in {path.parent}")
+    return list(_read_soa_lines(path))
+
+
+def _read_soa_lines(path):
     for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         text = line.strip()
         if not (text.lower().startswith("instance:") or "has exceeded" in text.lower()):
@@ -39,8 +43,12 @@ def _soa_lines(path):
 
 def log_warnings(path):
     """First warning for each instance and kind of limit in an ngspice log, as text."""
+    return first_warnings(soa_lines(path))
+
+
+def first_warnings(lines):
     warnings = {}
-    for instance, limit, text in _soa_lines(path):
+    for instance, limit, text in lines:
         warnings.setdefault((instance, limit), text)
     return warnings
 
@@ -58,12 +66,12 @@ def warning_cap(netlist):
     return cap
 
 
-def check_not_capped(path, cap):
+def check_not_capped(lines, cap, name):
     """Fail when ngspice may have stopped printing SOA lines of some kind."""
-    counts = Counter(limit for _, limit, _ in _soa_lines(path))
+    counts = Counter(limit for _, limit, _ in lines)
     for limit, count in counts.items():
         if count >= cap:
-            raise MeasureError(f"{path.name} holds {count} {limit} lines, as many as maxwarns={cap} "
+            raise MeasureError(f"{name} holds {count} {limit} lines, as many as maxwarns={cap} "
                                f"lets ngspice print, so later warnings went unreported")
 
 
@@ -124,6 +132,7 @@ def hv_gate_source(devices, voltage):
 class SoaCount:
     count: int
     notes: list
+    summary: str
     devices: list
     voltage: object
 
@@ -137,8 +146,9 @@ def count_violations(folder, table_name):
     netlist = read_netlist(folder / "run.sp", folder)
     if not soa_enabled(netlist):
         raise MeasureError("run.sp does not set warn=1, so ngspice checked no SOA limits")
-    warnings = log_warnings(folder / "run.log")
-    check_not_capped(folder / "run.log", warning_cap(netlist))
+    lines = soa_lines(folder / "run.log")
+    check_not_capped(lines, warning_cap(netlist), "run.log")
+    warnings = first_warnings(lines)
     devices = flatten(netlist)
     voltage = NodeVoltages(read_table(folder / table_name))
     hbts = hbt_stress(devices, voltage)
@@ -152,6 +162,6 @@ def count_violations(folder, table_name):
     for item in violators:
         notes.append(f"hbt {item.device.path} reverse vbe {item.reverse_vbe:.3f} V, "
                      f"vcb {item.vcb:.3f} V")
-    notes.append(f"{len(hbts)} HBTs checked, {len(warnings)} ngspice SOA warnings, "
-                 f"{len(violators)} HBTs over the reverse Vbe or Vcb limit")
-    return SoaCount(len(warnings) + len(violators), notes, devices, voltage)
+    summary = (f"{len(hbts)} HBTs checked, {len(warnings)} ngspice SOA warnings, "
+               f"{len(violators)} HBTs over the reverse Vbe or Vcb limit")
+    return SoaCount(len(warnings) + len(violators), notes, summary, devices, voltage)

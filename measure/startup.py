@@ -24,6 +24,7 @@ def measure(folder):
     report.figures["startup_soa_violations"] = soa.count
     report.figures["startup_current_ua"] = 1e6 * sum(currents.values())
     report.notes.extend(soa.notes)
+    report.notes.append(soa.summary)
     for name, current in currents.items():
         report.notes.append(f"supply {name} {1e6 * current:.4g} uA after the ramp")
     return report

@@ -13,11 +13,11 @@ def measure(folder):
 
     report = Report()
     report.figures["soa_violations"] = soa.count
-    report.notes.extend(soa.notes[:-1])
+    report.notes.extend(soa.notes)
     cells = Counter(device.cell for device in soa.devices)
     listing = ", ".join(f"{cell} {count}" for cell, count in sorted(cells.items()))
     report.notes.append(f"leaf cells: {listing}")
-    report.notes.append(soa.notes[-1])
+    report.notes.append(soa.summary)
 
     if gate_source:
         worst = max(gate_source, key=gate_source.get)
