@@ -1,6 +1,6 @@
 Noise contributions of a kit poly resistor (an OSDI model) beside a plain resistor
-* run with the OSDI models of the kit loaded, as its .spiceinit does
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+* run beside the kit's .spiceinit, which loads the OSDI models and finds the model files
+.lib cornerRES.lib res_typ
 vin in 0 dc 0 ac 1
 xr1 in out 0 rppd w=1u l=5u
 r2 out 0 2k
