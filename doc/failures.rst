@@ -309,3 +309,13 @@ capacitor in a 10 ns ramp, nor in a 10 us ramp when cold. The capacitor is now s
 of it on vcc, ``Qhc`` reached 1.63 V at the end of the 10 ns ramp at ss, and with 1.7 pF the
 followers on the tail nodes rose with the keeper and took the parked hold switch to
 1.08 V reverse Vbe in the 10 us ramp at tt.
+
+Transient stops at the npn reference at two crossings
+-----------------------------------------------------
+
+In the crossings record, stress at ff with 1.45 V and 1.55 V input common mode and wake
+at ff with the wcs passives stop 45 to 47 ns into the run with ngspice's "timestep too
+small" at the npn reference ``xqref``, while the same benches finish at the locked ff
+corner. The stress deck already runs with the smaller abstol that cleared the same
+stall at ff, and still stops there. The cause is not found yet, so these cases have no figure, and the pending
+list names them.
