@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.python-deps
 
-.PHONY: all check test signoff layout picture capture optable crossings clean
+.PHONY: all check test signoff layout logic-netlist picture capture optable crossings clean
 
 all: check
 
@@ -17,7 +17,7 @@ $(STAMP): requirements.txt
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(STAMP) layout
+signoff: $(STAMP) layout logic-netlist
 	@echo "== open items (signoff/pending)"; cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
@@ -48,6 +48,15 @@ $(LAYOUT_DIR)/tha_core.gds: layout/tha_core.tcl $(DEVICE_GDS)
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/tha_core.tcl < /dev/null > $(LAYOUT_DIR)/tha_core.log 2>&1
 	@grep "magic drc" $(LAYOUT_DIR)/tha_core.log
 	@test -s $@ || { tail -20 $(LAYOUT_DIR)/tha_core.log; echo "no $@"; exit 1; }
+
+# tha_control on the kit's cells, for the wake, powerdown and stress decks
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+logic-netlist: build/logic/tha_control.spice
+
+build/logic/tha_control.spice: rtl/tha_control.sv rtl/synth_spice.tcl rtl/spice_netlist.py
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth_spice.log -c rtl/synth_spice.tcl
+	$(PYTHON) rtl/spice_netlist.py build/logic/tha_control.json $(STDCELL_SPICE) tha_control $@
 
 # picture of the drawn core for the documents, committed with its script
 picture: layout

@@ -1,14 +1,22 @@
-* powerdown: supply current with en low, clock and input running
+* powerdown: supply current asleep, sample clock, logic clock and input running
 .include ../spice/tha.spice
+.include ../build/logic/tha_control.spice
 
 .param vcm=1.5 amp=0.125 fin=15.625e6 twin=100n tstop=200n
 .csparam twin={twin}
 .csparam tstop={tstop}
 
-* supplies, en held low
+* supplies
 Vcc vcc 0 {vdd}
 Vlogic vlogic 0 {vdd_logic}
-Ven en 0 0
+
+* wake sequencer on the kit's cells from vdd_logic, its own 100 MHz clock running
+* throughout, reset released, wake_cycles = 5
+Vclk_logic ck_logic 0 pulse(0 {vdd_logic} 2.5n 50p 50p 4.95n 10n)
+Rclk_logic ck_logic clk 50
+Vwake wake_src 0 0
+Rwake wake_src wake 50
+xctl clk vlogic wake vlogic 0 vlogic 0 0 en ready vlogic 0 tha_control
 
 * reference: kit hv PMOS source from its own supply, so its share is counted
 Vrefsup refsup 0 {vdd}

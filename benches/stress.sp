@@ -1,12 +1,20 @@
 * stress: power-down, wake in track and in hold, then a 1 Vppd 1 GHz overdrive
 .include ../spice/tha.spice
+.include ../build/logic/tha_control.spice
 
 .param vcm=1.5
 
 * supplies: power-down until 30 ns (wake in track), again 70 to 107 ns (wake in hold)
 Vcc vcc 0 {vdd}
 Vlogic vlogic 0 {vdd_logic}
-Ven en 0 pwl(0 0 30n 0 30.05n {vdd_logic} 70n {vdd_logic} 70.05n 0 107n 0 107.05n {vdd_logic})
+
+* wake sequencer on the kit's cells from vdd_logic, its own 100 MHz clock running
+* throughout, reset released, wake_cycles = 5
+Vclk_logic ck_logic 0 pulse(0 {vdd_logic} 2.5n 50p 50p 4.95n 10n)
+Rclk_logic ck_logic clk 50
+Vwake wake_src 0 pwl(0 0 30n 0 30.05n {vdd_logic} 70n {vdd_logic} 70.05n 0 107n 0 107.05n {vdd_logic})
+Rwake wake_src wake 50
+xctl clk vlogic wake vlogic 0 vlogic 0 0 en ready vlogic 0 tha_control
 
 * reference: kit hv PMOS source from its own supply, so its share is counted
 Vrefsup refsup 0 {vdd}

@@ -1,15 +1,24 @@
-* wake: 200 mV differential DC input, clock running, power-down released 50 ns before a sample
+* wake: 200 mV differential DC input, clock running, wake released 50 ns before a sample
 .include ../spice/tha.spice
+.include ../build/logic/tha_control.spice
 
-* The track edge at 70.025 ns puts a sample at 69.525 ns, exactly 50 ns after the release.
+* The track edge at 70.025 ns puts a sample at 69.525 ns, exactly 50 ns after wake rises.
 .param vcm=1.5 vdiff=0.2 trelease=19.525n tsettled=280n
 .csparam trelease={trelease}
+.csparam vdd_logic={vdd_logic}
 .csparam tsettled={tsettled}
 
-* supplies, en driven from a 1.2 V source with 30 ps edges centred on trelease
+* supplies
 Vcc vcc 0 {vdd}
 Vlogic vlogic 0 {vdd_logic}
-Ven en 0 pwl(0 0 {trelease-25p} 0 {trelease+25p} {vdd_logic})
+
+* wake sequencer on the kit's cells from vdd_logic, its own 100 MHz clock running
+* throughout, reset released, wake_cycles = 5
+Vclk_logic ck_logic 0 pulse(0 {vdd_logic} 2.5n 50p 50p 4.95n 10n)
+Rclk_logic ck_logic clk 50
+Vwake wake_src 0 pwl(0 0 {trelease-25p} 0 {trelease+25p} {vdd_logic})
+Rwake wake_src wake 50
+xctl clk vlogic wake vlogic 0 vlogic 0 0 en ready vlogic 0 tha_control
 
 * reference: kit hv PMOS source from its own supply, so its share is counted
 Vrefsup refsup 0 {vdd}
@@ -39,11 +48,12 @@ Cload_n outn 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(clkp) v(clkn)
+save v(outp) v(outn) v(clkp) v(clkn) v(wake) v(ready)
 tran 5p 300n 0 5p
-wrdata wake.txt v(outp) v(outn) v(clkp) v(clkn)
+wrdata wake.txt v(outp) v(outn) v(clkp) v(clkn) v(wake) v(ready)
 echo "t_release $&trelease" > wake.params
 echo "t_settled $&tsettled" >> wake.params
+echo "vdd_logic $&vdd_logic" >> wake.params
 rusage time > cputime.txt
 .endc
 .end

@@ -45,11 +45,11 @@ def step_corners(changes, default, end):
     return times + [end], levels + [levels[-1]]
 
 
-def write_run(path, edges, changes, default=0.9, end=None, extra=None):
+def write_run(path, edges, changes, default=0.9, end=None, extra=None, times=()):
     end = end or edges[-1] + PERIOD
     clock = clock_corners(edges, end)
     output = step_corners(changes, default, end)
-    time = np.unique(np.concatenate((clock[0], output[0])))
+    time = np.unique(np.concatenate((clock[0], output[0], times)))
     differential_clock = np.interp(time, *clock)
     differential_output = np.interp(time, *output)
     columns = {"time": time,
@@ -172,13 +172,22 @@ def test_capture_needs_clock_and_params(tmp_path):
 
 # wake
 
-def wake_run(folder, settled_offset=-1e-9, delay=50e-9):
+def logic_step(at, level=1.2, edge=50e-12):
+    return lambda time: np.interp(time, [at - edge / 2, at + edge / 2], [0, level])
+
+
+def wake_run(folder, settled_offset=-1e-9, delay=50e-9, ready_after=73e-9, ready=True):
     values = 0.2 + 0.05 * 0.5 ** np.arange(EDGES.size)
     values[6] = 0.5
-    write_run(folder / "wake.txt", EDGES, held(INSTANTS, values))
     release = INSTANTS[7] - delay
+    rise = release + ready_after
+    logic = {"v(wake)": logic_step(release),
+             "v(ready)": logic_step(rise) if ready else (lambda time: 0 * time)}
+    corners = [release - 25e-12, release + 25e-12, rise - 25e-12, rise + 25e-12]
+    write_run(folder / "wake.txt", EDGES, held(INSTANTS, values), extra=logic, times=corners)
     write_params(folder / "wake.params", {"t_release": f"{release:.15e}",
-                                          "t_settled": f"{INSTANTS[-1] + settled_offset:.15e}"})
+                                          "t_settled": f"{INSTANTS[-1] + settled_offset:.15e}",
+                                          "vdd_logic": "1.2"})
     return values
 
 
@@ -204,6 +213,27 @@ def test_wake_sample_later_than_50ns_fails(tmp_path):
 def test_wake_sample_within_timestep_noise_passes(tmp_path):
     wake_run(tmp_path, delay=50.008e-9)
     assert wake.measure(tmp_path).figures["wake_error_mv"] > 0
+
+
+def test_wake_to_ready_time(tmp_path):
+    wake_run(tmp_path, ready_after=73e-9)
+    assert wake.measure(tmp_path).figures["ready_ns"] == pytest.approx(73, abs=1e-3)
+    wake_run(tmp_path, ready_after=31e-9)
+    assert wake.measure(tmp_path).figures["ready_ns"] == pytest.approx(31, abs=1e-3)
+
+
+def test_wake_without_ready_fails(tmp_path):
+    wake_run(tmp_path, ready=False)
+    with pytest.raises(MeasureError, match="ready never rises"):
+        wake.measure(tmp_path)
+
+
+def test_wake_needs_the_logic_supply(tmp_path):
+    wake_run(tmp_path)
+    params = (tmp_path / "wake.params").read_text().replace("vdd_logic 1.2\n", "")
+    (tmp_path / "wake.params").write_text(params)
+    with pytest.raises(MeasureError, match="vdd_logic"):
+        wake.measure(tmp_path)
 
 
 def test_wake_needs_a_settled_sample(tmp_path):
