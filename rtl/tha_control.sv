@@ -20,8 +20,12 @@ module tha_control (
     logic [1:0] sync;
     logic [4:0] count;
 
-    assign en      = wake & rst_n;
-    assign clear_n = en;
+    assign en = wake & rst_n;
+
+    // A continuous assignment would settle clear_n before the flops' process waits on it,
+    // so a clear held from power-up would be missed in simulation. always_comb runs once
+    // after every always process has started, so the flops see that edge.
+    always_comb clear_n = wake & rst_n;
 
     // kit clock gate: its latch holds the enable through the high phase, so no runt pulse
     sg13g2_lgcp_1 clock_gate (
