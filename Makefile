@@ -53,9 +53,9 @@ $(LAYOUT_DIR)/tha_core.gds: layout/tha_core.tcl $(DEVICE_GDS)
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 logic-netlist: build/logic/tha_control.spice
 
-build/logic/tha_control.spice: rtl/tha_control.sv rtl/synth_spice.tcl rtl/spice_netlist.py
+build/logic/tha_control.spice: rtl/tha_control.sv rtl/synth.tcl rtl/spice_netlist.py
 	mkdir -p build/logic
-	yosys -q -l build/logic/synth_spice.log -c rtl/synth_spice.tcl
+	SYNTH_OUT=build/logic yosys -q -l build/logic/synth.log -c rtl/synth.tcl
 	$(PYTHON) rtl/spice_netlist.py build/logic/tha_control.json $(STDCELL_SPICE) tha_control $@
 
 # picture of the drawn core for the documents, committed with its script

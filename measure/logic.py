@@ -11,7 +11,6 @@ from measure.data import MeasureError
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "tha_control.sv"
 BENCH_FOLDER = ROOT / "benches" / "logic"
-GATES = ROOT / "build" / "logic" / "tha_control_gates.v"
 TYPICAL_LIBERTY = "sg13g2_stdcell_typ_1p20V_25C.lib"
 
 # testbench and the count that it prints
@@ -33,11 +32,11 @@ def stdcell_folder():
     return folder
 
 
-def run(command, log):
+def run(command, log, **options):
     """Run a tool with its output in log, and fail on a non-zero exit."""
     try:
         result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, check=False)
+                                text=True, check=False, **options)
     except FileNotFoundError:
         raise MeasureError(f"{command[0]} is not installed") from None
     Path(log).write_text(result.stdout)
@@ -47,23 +46,15 @@ def run(command, log):
     return result.stdout
 
 
-def synthesise(stdcells, netlist, log):
-    liberty = stdcells / "lib" / TYPICAL_LIBERTY
-    script = "; ".join([
-        f"read_liberty -lib {liberty}",
-        f"read_verilog -sv {RTL}",
-        "synth -top tha_control -flatten",
-        f"dfflibmap -liberty {liberty}",
-        f"abc -liberty {liberty}",
-        "hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
-        "opt_clean -purge",
-        f"write_verilog -noattr -noexpr {netlist}",
-    ])
-    netlist.parent.mkdir(parents=True, exist_ok=True)
+def synthesise(work):
+    """Gates of tha_control on the kit's cells, written into work."""
+    netlist = work / "tha_control_gates.v"
     netlist.unlink(missing_ok=True)
-    run(["yosys", "-q", "-p", script], log)
+    run(["yosys", "-q", "-c", str(ROOT / "rtl" / "synth.tcl")], work / "yosys.log",
+        cwd=ROOT, env={**os.environ, "SYNTH_OUT": str(work.resolve())})
     if "module tha_control" not in (netlist.read_text() if netlist.is_file() else ""):
         raise MeasureError(f"yosys wrote no tha_control to {netlist}")
+    return netlist
 
 
 def read_count(text, testbench, name):
@@ -95,11 +86,11 @@ def simulate(testbench, design, stdcells, work, label):
 
 def measure(work):
     stdcells = stdcell_folder()
-    synthesise(stdcells, GATES, work / "yosys.log")
+    gates = synthesise(work)
 
     totals = dict.fromkeys(TESTBENCHES.values(), 0)
     notes = []
-    for label, design in (("rtl", RTL), ("gates", GATES)):
+    for label, design in (("rtl", RTL), ("gates", gates)):
         for testbench, name in TESTBENCHES.items():
             count = simulate(testbench, design, stdcells, work, label)
             totals[name] += count
