@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.python-deps
 
-.PHONY: all check test signoff layout logic-netlist logic picture capture optable crossings clean
+.PHONY: all check test signoff layout logic-netlist logic flow picture capture optable crossings clean
 
 all: check
 
@@ -91,6 +91,10 @@ crossings: $(STAMP) layout
 # wake sequencer testbench and reset test in Icarus, on the RTL and its gates
 logic:
 	$(PYTHON) -m measure.logic
+
+# control logic through the stock OpenROAD flow, with its route and slack figures
+flow:
+	flow/run.sh
 
 clean:
 	rm -rf build
