@@ -92,5 +92,12 @@ crossings: $(STAMP) layout
 logic:
 	$(PYTHON) -m measure.logic
 
+# datasheet plots and results table from the last signoff run, which this target does not start
+DATASHEET_FROM ?= build/signoff
+.PHONY: datasheet
+datasheet: $(STAMP)
+	$(PYTHON) doc/datasheet_plots.py $(DATASHEET_FROM)/tha
+	$(PYTHON) doc/results.py $(DATASHEET_FROM)/tha $(DATASHEET_FROM)/tha_core
+
 clean:
 	rm -rf build

@@ -1,0 +1,1 @@
+* tha_bias stand-in

@@ -1,0 +1,3 @@
+* capture deck stand-in
+.include cells.spice
+.end
