@@ -18,30 +18,44 @@ A differential track-and-hold, delivered as hard IP on IHP SG13G2, for the sampl
 
 ## Results
 
-All figures below come from `signoff run signoff/tha.toml` and `signoff run signoff/tha_core.toml` on 2026-12-20 (the runs made before this commit: SIGNOFF OPEN and SIGNOFF PASS, 75 CPU minutes in 13 minutes on 6 cores for the first). Every whole-circuit bench simulates the drawn core from its extracted netlist and the other blocks on their schematics, at the corners of the specification: tt (3.3 V, 27 C), ss (3.135 V, -20 C, slow models) and ff (3.465 V, 105 C, fast models). Mismatch rows use fixed-seed samples at tt. signoff's own table calls every row of a configuration of kind `models` "on the schematic", but the cells of each run hold `tha_core` as extracted by Magic, which is what the Status column says.
+The table below is written by `make datasheet` from the last `signoff run signoff/tha.toml` and `signoff run signoff/tha_core.toml`, and names the runs that made it. Every whole-circuit bench simulates the drawn core from its extracted netlist and the other blocks on their schematics, at the corners of the specification: tt (3.3 V, 27 C), ss (3.135 V, -20 C, slow models) and ff (3.465 V, 105 C, fast models). Mismatch rows use fixed-seed samples at tt. signoff's own table calls every row of a configuration of kind `models` "on the schematic", but the cells of each run hold `tha_core` as extracted by Magic, which is what the Source and Status columns say.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| THD at 1.015625 GHz, 0.5 Vppd, 32 samples at 100 MS/s | at most -50 dBc | -54.20 dBc | ff | met, extracted core |
-| THD, 5 mismatch samples | at most -50 dBc | -55.88 dBc | tt, sample 1 | met, extracted core |
-| Track-mode bandwidth, input pins to hold capacitors | at least 3 GHz | 8.99 GHz | ss | met, extracted core |
-| Hold-mode feedthrough at 1 GHz, against the track-mode output | at most -50 dB | -59.49 dB | ss | met, extracted core |
-| Feedthrough, 5 mismatch samples | at most -50 dB | -54.89 dB | tt, sample 2 | met, extracted core |
-| Feedthrough, core configuration (`core_feedthrough`) | at most -50 dB | -59.49 dB | ss | met, extracted core |
-| Wake-up error, first sample 50 ns after release | at most 2.5 mV | 0.054 mV | ff | met, extracted core |
-| Power-down current | at most 5 uA | 0.57 uA | ff | met, extracted core |
-| Active power | at most 80 mW | 61.6 mW | tt | met, extracted core |
-| SINAD at 15.625 MHz (function, tt) | at least 44 dB | 59.2 dB | tt | met, extracted core |
-| SINAD at 15.625 MHz (function, every corner) | at least 44 dB | 57.3 dB | ff | met, extracted core |
-| Track-mode peaking to 20 GHz | at most 1 dB | 0.20 dB | tt | met, extracted core |
-| HBT safe-operating-area events | 0 | 2 | tt and ss (0 at ff) | missed, extracted core (pending) |
-| Start-up: SOA events on a 10 ns or 10 us vcc ramp, with and without `vdd_logic` | 0 | 0 | every case | met, extracted core |
-| Start-up: power-down current after the ramp | at most 5 uA | 0.61 uA | ff | met, extracted core |
-| hv MOS gate-source voltage, against the 3.3 V maximum of the SG13G2 Process Specification (sections 2.4 and 2.5) | at most 3.3 V | 3.54 V | ff (3.38 V at tt) | missed, extracted core (pending) |
-| Model against transistors, THD | at most 3 dB | not built | | pending |
-| Control logic bench, reset test, route, slack | | not built | | pending |
-| Output noise (stretch, an estimate) | at most 400 uV | 518 uV | ff | missed, extracted core |
-| Pedestal, 10 mismatch samples (stretch) | at most 3 mV | 5.93 mV | tt, sample 4 | missed, extracted core |
+<!-- results table: written by doc/results.py, not by hand -->
+
+`signoff run signoff/tha.toml` of 2026-12-20 23:22 UTC (run folder `build/signoff/tha`) ended with SIGNOFF OPEN. When this table was written, the tree that holds the run was at commit 1ea66f3d949b (clean), and these inputs of the run had changed there since: `benches/powerdown.sp`, `benches/stress.sp`, `benches/wake.sp`, `spice/tha_core.spice`.
+
+`signoff run signoff/tha_core.toml` of 2026-12-20 23:27 UTC (run folder `build/signoff/tha_core`) ended with SIGNOFF PASS. When this table was written, the tree that holds the run was at commit 1ea66f3d949b (clean), and these inputs of the run had changed there since: `spice/tha_core.spice`.
+
+| Row | Limit | Typical (tt) | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|---|
+| THD, 32 coherent samples at 100 MS/s, 1.015625 GHz, 0.5 Vppd, extracted core (`thd`) | at most -50 dBc | -57.415 | -54.201 | ff | extracted core | met on the extracted core |
+| THD as above, fixed-seed mismatch samples (`thd_mismatch`) | at most -50 dBc | -58.847 to -55.881 | -55.881 | tt, sample 1 | extracted core | met on the extracted core |
+| Track-mode -3 dB bandwidth, input pins to hold capacitors, extracted core (`bandwidth`) | at least 3 GHz | 10.102 | 8.9949 | ss | extracted core | met on the extracted core |
+| Hold-mode feedthrough at 1 GHz, extracted core (`feedthrough`) | at most -50 dB | -59.785 | -59.494 | ss | extracted core | met on the extracted core |
+| Hold-mode feedthrough as above, fixed-seed mismatch samples (`feedthrough_mismatch`) | at most -50 dB | -61.882 to -54.894 | -54.894 | tt, sample 2 | extracted core | met on the extracted core |
+| First sample 50 ns or later after power-down release, 200 mV differential DC input, error from settled value (`wakeup`) | at most 2.5 mV | 0.0035795 | 0.05379 | ff | extracted core | met on the extracted core |
+| Power-down current from every supply and the reference pin (the fast corner is 3.465 V and 105 C) (`powerdown_current`) | at most 5 uA | 0.021567 | 0.57405 | ff | extracted core | met on the extracted core |
+| Active power, clock running at 100 MS/s (`active_power`) | at most 80 mW | 61.615 | 61.615 | tt | extracted core | met on the extracted core |
+| Whole circuit samples a 15.625 MHz, 0.5 Vppd sine: SINAD of 32 held output samples, typical corner (`function_tt`) | at least 44 dB | 59.234 | 59.234 | tt | extracted core | met on the extracted core |
+| Whole circuit samples a 15.625 MHz, 0.5 Vppd sine: SINAD of 32 held output samples (`function`) | at least 44 dB | 59.234 | 57.251 | ff | extracted core | met on the extracted core |
+| Track-mode response peaking, input pins to hold capacitors and to outputs, to 20 GHz (`stability`) | at most 1 dB | 0.2047 | 0.2047 | tt | extracted core | met on the extracted core |
+| HBT safe-operating-area warnings (Vce, Vbe, Vbc over the kit's limits) through power-down, wake-up and a 1 Vppd 1 GHz overdrive (`hbt_breakdown`) | at most 0 | 2 | 2 | tt | extracted core | missed on the extracted core, pending |
+| Error-and-noise model against the transistors: THD at 1.015625 GHz (`model_agreement`) | at most 3 dB |  |  |  | not run | not measured, pending |
+| Control logic: failures of the self-checking bench (`logic_bench`) | at most 0 |  |  |  | not run | not measured, pending |
+| Control logic: outputs that are unknown after reset, in Icarus (`logic_reset`) | at most 0 |  |  |  | not run | not measured, pending |
+| Control logic: violations after routing in the stock OpenROAD flow (`logic_route`) | at most 0 |  |  |  | not run | not measured, pending |
+| Control logic: worst setup or hold slack at the slow Liberty corner, 5% derate (`logic_slack_slow`) | at least 0 ns |  |  |  | not run | not measured, pending |
+| Control logic: worst setup or hold slack at the fast Liberty corner, 5% derate (`logic_slack_fast`) | at least 0 ns |  |  |  | not run | not measured, pending |
+| Held-sample output noise, track-mode .noise integrated to 20 GHz plus kT/C (an estimate) (`noise`) | at most 400 uV | 487.91 | 518.17 | ff | extracted core | missed on the extracted core (stretch) |
+| Untrimmed differential pedestal (`pedestal`) | at most 3 mV | 0.79051 to 5.9308 | 5.9308 | tt, sample 4 | extracted core | missed on the extracted core (stretch) |
+| HBT safe-operating-area warnings while vcc ramps from 0 V in 10 ns or 10 us with en low, with and without vdd_logic (`startup_soa`) | at most 0 | 0 | 0 | tt, logic=0, tramp=10n | extracted core | met on the extracted core |
+| Power-down current from every supply and the reference pin, 1 to 2 us after the vcc ramp, en low (`startup_current`) | at most 5 uA | 0.094937 to 0.12521 | 0.60512 | ff, logic=1, tramp=10u | extracted core | met on the extracted core |
+| Largest gate-source voltage of any hv MOS device through power-down, wake-up and overdrive, against the 3.3 V maximum of the SG13G2 Process Specification (sections 2.4 and 2.5) (`hv_gate`) | at most 3.3 V | 3.3807 | 3.5405 | ff | extracted core | missed on the extracted core, pending |
+| Hold-mode feedthrough at 1 GHz, 0.5 Vppd input, with the core drawn and extracted and the other blocks on their schematics (`core_feedthrough`) | at most -50 dB | -59.785 | -59.494 | ss | extracted core | met |
+
+Sources: _extracted core_ is the whole circuit with `tha_core` simulated from its extracted layout and every other block from its schematic, _logic on kit cells_ adds `tha_control` as the kit's standard cells on transistors, and _RTL and gates, Icarus_ is the wake sequencer's testbench and reset test.
+
+<!-- end of the results table -->
 
 The core configuration also passed the kit's DRC with no error and LVS with a match, and its planted layout fault was caught (-37.7 dB at ff). The drawn core is described in the layout document (Drawn sampling core). The start-up and gate-voltage rows are the project's own, beyond the specification.
 
@@ -63,6 +77,7 @@ Two commands do everything, including the set-up of the Python packages that the
 | `make picture` | redraws the picture of the drawn core in `doc/` |
 | `make crossings` | runs the short benches at the crossings of the specification's ranges, on the extracted core, and records them in `runs/crossings.txt` (outside CI) |
 | `make optable` | operating-point table of every HBT at tt, ss, ff and at 105 C with 3.135 V, recorded in `runs/optable.txt` (outside CI) |
+| `make datasheet` | redraws the datasheet's plots and rewrites its results table and the one above from the last `signoff run` in `build/signoff/` (run `make check` first) |
 
 The project needs the sign-off tool `signoff`, ngspice 45, Magic, KLayout (with its Python module under `$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet.
 
@@ -103,5 +118,5 @@ The control logic (`tha_control`) and the error-and-noise model are not built ye
 | `measure/` | the measurement code that turns each bench's waveforms into its figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, with their small inputs in `tests/cases/` |
-| `doc/` | the design review table, the design failures met so far, and the drawn core with its picture |
+| `doc/` | the datasheet with its plots and results table, the design review table, the design failures met so far, and the drawn core with its picture |
 | `runs/` | recorded results of runs outside CI |
