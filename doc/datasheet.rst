@@ -28,9 +28,9 @@ capacitor sees no base current.
 Every tail current is mirrored from a 100 uA reference at ``iref``. In power-down hv MOS
 switches cut all of them, and a weak keeper holds the internal rails at levels chosen to
 keep every HBT inside its breakdown limits (one case is still open, see What is not met).
-On waking, the rails and the input stage start first, gated sinks
-pull each hold node down to its working level, and the switch tails start about 20 ns
-later. The gain from the input pins to the held output is about 0.6.
+On waking, the rails and the input stage start first, gated sinks pull each hold node
+down to its working level, and the switch tails start about 20 ns later. The gain from
+the input pins to the held output is about 0.6.
 
 The sampling core (followers, dummies, switch pairs and hold capacitors) is drawn from
 the kit's own cells and is described in the layout document (Drawn sampling core). Every
@@ -107,9 +107,9 @@ recorded in ``runs/crossings.txt``.
 Sampling
 --------
 
-A sample is taken when ``clkp`` falls and held until ``clkp`` rises again. Every
-testbench reads the held differential output 0.5 ns before that rise, and the figures
-below hold there. There is no trim, so the pedestal stays in the output.
+The sample is held from the fall of ``clkp`` until its next rise. Every testbench reads
+the held differential output 0.5 ns before that rise, and the figures below hold there.
+There is no trim, so the pedestal stays in the output.
 
 Power-down and wake-up
 ----------------------
