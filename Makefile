@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.python-deps
 
-.PHONY: all check test signoff layout logic-netlist logic flow picture capture optable crossings clean
+.PHONY: all check test signoff layout logic-netlist logic flow datasheet picture capture optable crossings clean
 
 all: check
 
@@ -95,6 +95,12 @@ logic:
 # control logic through the stock OpenROAD flow, with its route and slack figures
 flow:
 	flow/run.sh
+
+# datasheet plots and results table from the last signoff run, which this target does not start
+DATASHEET_FROM ?= build/signoff
+datasheet: $(STAMP)
+	$(PYTHON) doc/datasheet_plots.py $(DATASHEET_FROM)/tha
+	$(PYTHON) doc/results.py $(DATASHEET_FROM)/tha $(DATASHEET_FROM)/tha_core
 
 clean:
 	rm -rf build
