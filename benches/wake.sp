@@ -3,7 +3,7 @@
 .include ../build/logic/tha_control.spice
 
 * The track edge at 70.025 ns puts a sample at 69.525 ns, exactly 50 ns after wake rises.
-.param vcm=1.5 vdiff=0.2 trelease=19.525n tsettled=280n
+.param vcm=1.5 vdiff=0.2 trelease=19.525n tsettled=195n
 .csparam trelease={trelease}
 .csparam vdd_logic={vdd_logic}
 .csparam tsettled={tsettled}
@@ -49,7 +49,7 @@ Cload_n outn 0 0.5p
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clkp) v(clkn) v(wake) v(ready)
-tran 5p 300n 0 5p
+tran 5p 205n 0 5p
 wrdata wake.txt v(outp) v(outn) v(clkp) v(clkn) v(wake) v(ready)
 echo "t_release $&trelease" > wake.params
 echo "t_settled $&tsettled" >> wake.params
