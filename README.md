@@ -77,20 +77,23 @@ Two commands do everything, including the set-up of the Python packages that the
 | `make picture` | redraws the picture of the drawn core in `doc/` |
 | `make crossings` | runs the short benches at the crossings of the specification's ranges, on the extracted core, and records them in `runs/crossings.txt` (outside CI) |
 | `make optable` | operating-point table of every HBT at tt, ss, ff and at 105 C with 3.135 V, recorded in `runs/optable.txt` (outside CI) |
+| `make logic` | runs the wake sequencer's testbench and reset test in Icarus, on the RTL and on its gates |
+| `make flow` | runs `tha_control` through the stock OpenROAD flow under `build/flow` and prints the route violations and the worst slack at each Liberty corner |
+| `make logic-netlist` | maps `tha_control` onto the kit's standard cells with Yosys and writes the SPICE netlist that the wake, powerdown and stress decks include; `make check` runs it first |
 | `make datasheet` | redraws the datasheet's plots and rewrites its results table and the one above from the last `signoff run` in `build/signoff/` (run `make check` first) |
 
-The project needs the sign-off tool `signoff`, ngspice 45, Magic, KLayout (with its Python module under `$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet.
+The project needs the sign-off tool `signoff`, ngspice 45, Magic, KLayout (with its Python module under `$PYTHON_EXE`), Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which lists every row not met yet and every part not built yet.
 
 ## Pins
 
 | Pin | Level | Function |
 |---|---|---|
 | vcc, vee | 3.135 V to 3.465 V, 0 V | analog supply, ground and substrate |
-| vdd_logic | 1.08 V to 1.32 V | supply of the level shifter's input side |
+| vdd_logic | 1.08 V to 1.32 V | supply of the level shifter's input side and of `tha_control` |
 | inp, inn | 1.5 V common mode, 0.5 Vppd differential full scale | input, DC-coupled |
 | clkp, clkn | high vcc - 1.75 V, low vcc - 2.15 V; in power-down each anywhere from vcc - 2.3 V to vcc - 1.5 V | sample clock, 100 MHz, `clkp` high is track; from the rise of `en` it must run or be parked in hold (`clkn` high) |
 | iref | 100 uA into the pin | bias reference, pulled to vcc in power-down |
-| en | 1.2 V CMOS, high is active | enable |
+| en | 1.2 V CMOS, high is active | enable, from `tha_control` |
 | outp, outn | about vcc - 0.4 V common mode | held output, 0.5 pF load per pin |
 
 The gain from the input pins to the held output is about 0.6. The held differential output is valid 0.5 ns before the next track edge.
@@ -105,16 +108,19 @@ The gain from the input pins to the held output is about 0.6. The held different
 | `tha_bias` | `spice/tha_bias.spice` | cascoded NMOS mirror from `iref`, npn tails for the input pair, hv NMOS tails elsewhere, `vcf`, `vhc` and `vcasn`, power-down switches, the power-down keeper that holds `vcasn`, `vhc` and the tail nodes, the `vcf` preload over a wake, and the delayed enable that starts the switch tails about 20 ns after the rest |
 | `tha_level_shifter` | `spice/tha_level_shifter.spice` | 1.2 V to 3.3 V level shifter that falls to power-down when `vdd_logic` is lost |
 | `tha` | `spice/tha.spice` | top cell with estimated wire loads |
+| `tha_control` | `rtl/tha_control.sv` | wake sequencer in the 1.2 V domain: `en` from `wake` and `rst_n`, the kit's clock gate, a two-flop synchroniser and a counter loaded from `wake_cycles` that raises `ready`; synthesised onto the kit's standard cells, it runs as transistors in the wake, powerdown and stress decks |
 
-The control logic (`tha_control`) and the error-and-noise model are not built yet. Until then the benches drive `en` through the level shifter from a 1.2 V source.
+The datasheet (`doc/datasheet.rst`) gives the wake sequence and its timing. The capture, track_ac, hold_feedthrough, noise and pedestal decks drive `en` at its pin from a 1.2 V source, because the logic on transistors would multiply their run time.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one leaf cell a file, and the top cell |
+| `rtl/` | the wake sequencer in SystemVerilog, its synthesis script and the writer of its SPICE netlist |
+| `flow/` | the script and settings that run `tha_control` through the stock OpenROAD flow |
 | `layout/` | the scripts that draw the sampling core |
-| `benches/` | ngspice decks, one per bench, plus the operating-point bench outside sign-off |
+| `benches/` | ngspice decks, one per bench, the operating-point bench outside sign-off, and the Icarus testbenches of the wake sequencer under `benches/logic/` |
 | `measure/` | the measurement code that turns each bench's waveforms into its figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, with their small inputs in `tests/cases/` |
