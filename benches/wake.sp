@@ -49,7 +49,7 @@ Cload_n outn 0 0.5p
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clkp) v(clkn) v(wake) v(ready)
-tran 5p 205n 0 5p
+tran 5p 205n 0 10p
 wrdata wake.txt v(outp) v(outn) v(clkp) v(clkn) v(wake) v(ready)
 echo "t_release $&trelease" > wake.params
 echo "t_settled $&tsettled" >> wake.params
