@@ -319,3 +319,25 @@ small" at the npn reference ``xqref``, while the same benches finish at the lock
 corner. The stress deck already runs with the smaller abstol that cleared the same
 stall at ff, and still stops there. The cause is not found yet, so these cases have no figure, and the pending
 list names them.
+
+Wake sequencer missed a clear held from power-up
+------------------------------------------------
+
+In the first RTL of ``tha_control`` the flops' clear came from a continuous assignment of
+``wake & rst_n``. With every input defined from time zero and ``rst_n`` low, Icarus
+settled the clear before the flops' process waited on it, so the clear was never seen.
+The gated clock is off while asleep, so ``ready`` and the counter stayed unknown through
+reset, and the reset test counted 1440 unknown outputs. The gates from Yosys were not
+affected. The clear is now computed in ``always_comb``, which the language runs once at
+time zero after every process has started, and the reset test counts none on the RTL and
+on the gates.
+
+Logic on transistors slows the wake deck sixfold
+------------------------------------------------
+
+With ``tha_control`` on the kit's standard cells in the wake deck, ngspice spent most of
+its time evaluating their 420 PSP transistors at every step, and the wake run at tt took
+876 s against 152 s before. Stopping the logic clock made no difference, so the cost is the
+device count rather than its edges. The wake deck now takes its settled sample at 200 ns
+instead of 290 ns and steps at most 10 ps, which suits its DC input. The run takes 308 s,
+and the wake-up error moved from 2.9 uV to 3.4 uV.
