@@ -337,7 +337,8 @@ Logic on transistors slows the wake deck sixfold
 
 With ``tha_control`` on the kit's standard cells in the wake deck, ngspice spent most of
 its time evaluating their 420 PSP transistors at every step, and the wake run at tt took
-876 s against 152 s before. Stopping the logic clock made no difference, so the cost is the
-device count rather than its edges. The wake deck now takes its settled sample at 200 ns
+876 s against 152 s before. In the powerdown deck a stopped logic clock made no difference
+(124 s against 108 s running, 28 s without the logic), so the cost is the device count rather
+than its edges. The wake deck now takes its settled sample at 200 ns
 instead of 290 ns and steps at most 10 ps, which suits its DC input. The run takes 308 s,
 and the wake-up error moved from 2.9 uV to 3.4 uV.
