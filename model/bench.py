@@ -77,7 +77,7 @@ def fit_all(runs):
     return model, quality
 
 
-def record(folder, model, quality, seconds):
+def record(folder, model, quality, seconds, agreement=None):
     def plain(item):
         if isinstance(item, fit.Fit):
             return {"values": item.values, "standard_errors": item.errors,
@@ -93,6 +93,8 @@ def record(folder, model, quality, seconds):
         "parameters": model.to_dict(),
         "fit": fits,
     }
+    if agreement:
+        data["agreement"] = agreement
     (folder / PARAMETERS_FILE).write_text(json.dumps(data, indent=1) + "\n")
 
 
@@ -152,6 +154,8 @@ def measure(folder):
         f"static transfer from the track run: degree {fit.STATIC_DEGREE} over +-"
         f"{model.static_range:.3g} V, gain {model.static[1]:.5f}, residual "
         f"{1e6 * quality['static'].residual_rms:.3g} uV rms")
+    for name, value in quality["static"].values.items():
+        report.notes.append(f"  {name} {value:.6g} (standard error {quality['static'].errors[name]:.2g})")
     report.notes.append(
         f"held-sample fit on {slew_fit.points} samples of {len(quality['tones'])} tones at once "
         f"({', '.join(f'{f / 1e9:.4g}' for f in quality['tones'])} GHz): residual "
@@ -173,6 +177,9 @@ def measure(folder):
     report.notes.append(f"model at {fin / 1e9:.7g} GHz: {harmonics_text(model_spectrum)}")
     report.notes.append(f"transistors at {fin / 1e9:.7g} GHz: {harmonics_text(spectrum.analyse(held, fin, fs))}")
     report.notes.append(f"parameters in {PARAMETERS_FILE}")
+    record(folder, model, quality, seconds, agreement={
+        name: report.figures[name] for name in
+        ("model_thd_dbc", "transistor_thd_dbc", "thd_error_db", "distortion_error_uv")})
     return report
 
 

@@ -9,6 +9,7 @@ from measure.data import MeasureError, read_table
 ROOT = Path(__file__).resolve().parent.parent
 TOP_CELL = ROOT / "spice" / "tha.spice"
 TOP_INCLUDE = re.compile(r"\s*\.include\s+\S*/spice/tha\.spice\s*", re.IGNORECASE)
+RELATIVE_FILE = re.compile(r"(\s*\.(?:include|lib)\s+)([^\s/'\"][^\s'\"]*)(.*)", re.IGNORECASE)
 
 # ngspice keeps going after most of these in batch mode, so the log is read for them
 FAILURES = re.compile(r"^\s*(error\b|.*\bfatal\b|.*timestep too small|.*singular matrix"
@@ -46,9 +47,18 @@ def assemble(deck, header, netlist):
     lines.append(f"* {deck.stem}: {body[0].lstrip('* ')}")
     lines.append(f".include {netlist.resolve()}")
     lines.extend(top_cell())
-    lines.extend(body[1:includes[0]])
-    lines.extend(body[includes[0] + 1:])
+    lines.extend(anchored(line, deck.parent) for line in body[1:includes[0]])
+    lines.extend(anchored(line, deck.parent) for line in body[includes[0] + 1:])
     return "\n".join(lines) + "\n"
+
+
+def anchored(line, folder):
+    """A deck line with any relative .include or .lib path made absolute, since the deck
+    runs in a folder of its own and not where signoff would put it."""
+    match = RELATIVE_FILE.fullmatch(line)
+    if not match:
+        return line
+    return f"{match[1]}{(folder / match[2]).resolve()}{match[3]}"
 
 
 def run(deck, folder, header, netlist):

@@ -84,10 +84,15 @@ def table(data, command):
         f"Model parameters fitted at corner {data.get('corner', '?')} by the model bench "
         f"(whole circuit, extracted core); records of {COUNT} coherent samples at "
         f"{SAMPLE_RATE / 1e6:g} MS/s of a {2 * AMPLITUDE:g} Vppd sine, seed {SEED}.",
-        f"Noise is the model's estimate from track-mode .noise and kT/C "
-        f"({1e6 * model.noise_rms:.4g} uV rms at the output). Clock jitter is added as "
-        f"the input slope times a normal timing error.",
+        f"Noise is the model's estimate from track-mode .noise, kT/C and the output buffer's "
+        f"noise in hold ({1e6 * model.noise_rms:.4g} uV rms at the output). Clock jitter is "
+        f"added as the input slope times a normal timing error.",
     ]
+    agreement = data.get("agreement")
+    if agreement:
+        lines.append(f"In the same run the model put THD at 1.015625 GHz, 0.5 Vppd, at "
+                     f"{agreement['model_thd_dbc']:.2f} dBc against {agreement['transistor_thd_dbc']:.2f} "
+                     f"dBc from the transistor capture.")
     if fitted_slope:
         lines.append(f"The slew term was fitted up to |u| {fitted_slope:.3g} V; rows marked "
                      f"'beyond' drive it past that and are extrapolations.")

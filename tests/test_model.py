@@ -297,13 +297,14 @@ def test_deck_is_assembled_on_the_supplied_cells(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt tha_core a b\n.ends tha_core\n")
     deck = tmp_path / "bench.sp"
-    deck.write_text("* bench: a title\n.include ../spice/tha.spice\nVcc vcc 0 {vdd}\n.end\n")
+    deck.write_text("* bench: a title\n.include ../spice/tha.spice\n.include stimulus.spice\n"
+                    "Vcc vcc 0 {vdd}\n.end\n")
     lines = decks.assemble(deck, header, netlist).splitlines()
     assert lines[:3] == ["* tt", ".lib models.lib mos_tt", ".param vdd=3.3"]
     assert lines[4] == f".include {netlist.resolve()}"
     assert any(line.startswith(".subckt tha ") for line in lines)
     assert not any(line.startswith(".include") and "tha_" in line for line in lines)
-    assert lines[-2:] == ["Vcc vcc 0 {vdd}", ".end"]
+    assert lines[-3:] == [f".include {tmp_path.resolve() / 'stimulus.spice'}", "Vcc vcc 0 {vdd}", ".end"]
 
     deck.write_text("* bench without the top cell\nVcc vcc 0 {vdd}\n.end\n")
     with pytest.raises(MeasureError):
