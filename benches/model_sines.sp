@@ -1,9 +1,10 @@
 * model_sines: four sines at once, held with the capture clock, then one long hold
 .include ../spice/tha.spice
 
-* Three tones of 0.1 V differential each reach past the 0.5 Vppd input and past the
-* slope of a full-scale 1 GHz sine, and their sum lands at new points in value and
-* slope on every sample. The fourth, small and slow, pins the gain at low frequency.
+* The three fast tones of 0.1 V differential each reach past the 0.5 Vppd input and past
+* the slope of a full-scale 1 GHz sine, and their sum lands at new points in value and
+* slope on every sample. The slow one, at half their size, pins the gain at low
+* frequency. None is at the capture's 1.015625 GHz, which the model only predicts.
 .param vcm=1.5 a1=0.025 f1=114e6 a2=0.05 f2=440.8e6 a3=0.05 f3=907.1e6 a4=0.05 f4=1440.5e6
 .param fs=100e6 nsamples=24 tstart=25n
 .param tpark={tstart + (nsamples + 0.1) / fs} tlong={tpark + 1n} tstop={tlong + 12n}

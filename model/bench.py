@@ -27,6 +27,9 @@ PARAMETERS_FILE = "model_parameters.json"
 # the capture deck drives 0.5 Vppd differential, sine phase zero at t = 0
 CAPTURE_AMPLITUDE = 0.25
 
+# a larger gap in the fundamental means the capture ran at some other amplitude
+FUNDAMENTAL_TOLERANCE = 0.05
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -120,12 +123,17 @@ def measure(folder):
     try:
         predicted = held_samples(model, [tone], hold_edges)
         without_slew = held_samples(type(model).from_dict(dict(model.to_dict(), slew=[])),
-                                   [tone], hold_edges)
+                                    [tone], hold_edges)
         value, u = circle(model, tone)
         slew_peak = float(np.max(np.abs(slew(model, value, u))))
     except ValueError as error:
         raise MeasureError(f"model: {error}") from None
     model_spectrum = spectrum.analyse(predicted, fin, fs)
+    transistor_spectrum = spectrum.analyse(held, fin, fs)
+    gap = model_spectrum.amplitude / transistor_spectrum.amplitude - 1
+    if abs(gap) > FUNDAMENTAL_TOLERANCE:
+        raise MeasureError(f"the model's fundamental is {100 * gap:+.1f} % off the transistors'; "
+                           f"the capture must run at {2 * CAPTURE_AMPLITUDE:g} Vppd")
     without_slew_spectrum = spectrum.analyse(without_slew, fin, fs)
     transistor_thd = transistor.figures["thd_dbc"]
 
@@ -140,6 +148,7 @@ def measure(folder):
     report.figures["sample_error_uv"] = 1e6 * float(np.sqrt(np.mean((predicted - held) ** 2)))
     report.figures["distortion_error_uv"] = 1e6 * distortion_error(predicted, held,
                                                                    model_spectrum.fundamental_bin)
+    report.figures["fundamental_error_pct"] = 100 * gap
     report.figures["fit_rms_uv"] = 1e6 * slew_fit.residual_rms
     report.figures["static_rms_uv"] = 1e6 * quality["static"].residual_rms
     report.figures["aperture_ps"] = 1e12 * model.aperture_delay
@@ -175,7 +184,7 @@ def measure(folder):
         f"sampled noise (an estimate from .noise): track {1e6 * parts['track']:.4g}, kT/C "
         f"{1e6 * parts['ktc']:.4g}, output buffer in hold {1e6 * parts['hold']:.4g} uV rms at the output")
     report.notes.append(f"model at {fin / 1e9:.7g} GHz: {harmonics_text(model_spectrum)}")
-    report.notes.append(f"transistors at {fin / 1e9:.7g} GHz: {harmonics_text(spectrum.analyse(held, fin, fs))}")
+    report.notes.append(f"transistors at {fin / 1e9:.7g} GHz: {harmonics_text(transistor_spectrum)}")
     report.notes.append(f"parameters in {PARAMETERS_FILE}")
     record(folder, model, quality, seconds, agreement={
         name: report.figures[name] for name in
