@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 STAMP := build/.python-deps
 
-.PHONY: all check test signoff layout logic-netlist logic flow datasheet picture capture optable crossings clean
+.PHONY: all check test signoff layout logic-netlist logic flow datasheet spectra picture capture optable crossings clean
 
 all: check
 
@@ -101,6 +101,12 @@ DATASHEET_FROM ?= build/signoff
 datasheet: $(STAMP)
 	$(PYTHON) doc/datasheet_plots.py $(DATASHEET_FROM)/tha
 	$(PYTHON) doc/results.py $(DATASHEET_FROM)/tha $(DATASHEET_FROM)/tha_core
+# model bench at tt, then the fitted model's long records, recorded under runs/ (outside CI)
+SPECTRA_OUT := build/spectra
+SPECTRA_FIT := $(SPECTRA_OUT)/spec/model/tt/model_parameters.json
+spectra: $(STAMP) layout
+	$(SIGNOFF) sim signoff/tha.toml model --corner tt --out $(SPECTRA_OUT)
+	$(PYTHON) -m model.spectra $(SPECTRA_FIT) runs "make spectra (signoff sim signoff/tha.toml model --corner tt, then python3 -m model.spectra)"
 
 clean:
 	rm -rf build
