@@ -60,46 +60,47 @@ def circuit_source(run_folder):
 
 # model record
 
-FREQUENCY_NAMES = ("fin_hz", "fin", "frequency_hz", "frequency")
-THD_NAMES = ("thd_dbc", "thd_db")
-SFDR_NAMES = ("sfdr_dbc", "sfdr_db")
+SPECTRA_COLUMNS = ("jitter_fs", "fin_ghz", "thd_dbc", "sfdr_dbc", "slope")
 
 
 def read_model_spectra(path):
-    """Input frequency, THD and SFDR of the model's long records, by corner.
+    """THD and SFDR of the model's long records against input frequency, by jitter in fs.
 
-    The record is a whitespace table. Lines that start with # are comments, the first
-    other line names the columns, and an optional column corner groups the rows.
+    The record holds one table per jitter value, each headed by its column names and
+    ended by a blank line. The slope column says whether the slew term was used within
+    the range that it was fitted over ("fitted") or beyond it ("beyond").
     """
-    lines = [line.split() for line in path.read_text().splitlines()
-             if line.strip() and not line.lstrip().startswith("#")]
-    if len(lines) < 2:
-        raise PlotError(f"{path} holds no rows")
-    header = [name.lower() for name in lines[0]]
-
-    def column(names):
-        for name in names:
-            if name in header:
-                return header.index(name)
-        raise PlotError(f"{path} has none of the columns {', '.join(names)}")
-
-    indices = {"frequency": column(FREQUENCY_NAMES), "thd": column(THD_NAMES), "sfdr": column(SFDR_NAMES)}
-    corner_index = header.index("corner") if "corner" in header else None
+    if not path.is_file():
+        raise PlotError(f"{path} is missing (make spectra writes it)")
     curves = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise PlotError(f"{path} row {number} has {len(fields)} fields, not {len(header)}")
-        try:
-            row = {key: float(fields[index]) for key, index in indices.items()}
-        except ValueError:
-            raise PlotError(f"{path} row {number} holds a field that is not a number") from None
-        if not all(np.isfinite(list(row.values()))) or row["frequency"] <= 0:
-            raise PlotError(f"{path} row {number} is not finite or has no positive frequency")
-        corner = fields[corner_index] if corner_index is not None else "tt"
-        curves.setdefault(corner, []).append(row)
-    return {corner: {key: np.array([row[key] for row in sorted(rows, key=lambda row: row["frequency"])])
-                     for key in indices}
-            for corner, rows in curves.items()}
+    header = None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if not fields:
+            header = None
+        elif fields[0] == SPECTRA_COLUMNS[0]:
+            header = fields
+            missing = [name for name in SPECTRA_COLUMNS if name not in header]
+            if missing:
+                raise PlotError(f"{path} line {number} lacks the columns {', '.join(missing)}")
+        elif header is not None:
+            if len(fields) != len(header):
+                raise PlotError(f"{path} line {number} has {len(fields)} fields, not {len(header)}")
+            row = dict(zip(header, fields))
+            try:
+                jitter, fin, thd, sfdr = (float(row[name]) for name in SPECTRA_COLUMNS[:4])
+            except ValueError:
+                raise PlotError(f"{path} line {number} holds a field that is not a number") from None
+            if not all(np.isfinite([jitter, fin, thd, sfdr])) or fin <= 0:
+                raise PlotError(f"{path} line {number} is not finite or has no positive frequency")
+            if row["slope"] not in ("fitted", "beyond"):
+                raise PlotError(f"{path} line {number} has slope {row['slope']}")
+            curves.setdefault(jitter, []).append((fin * 1e9, thd, sfdr, row["slope"] == "fitted"))
+    if not curves:
+        raise PlotError(f"{path} holds no rows")
+    return {jitter: {key: np.array([row[index] for row in sorted(rows)])
+                     for index, key in enumerate(("frequency", "thd", "sfdr", "fitted"))}
+            for jitter, rows in curves.items()}
 
 
 def transistor_points(run_folder):
@@ -118,17 +119,21 @@ def transistor_points(run_folder):
 
 
 def plot_thd(run_folder, model_path, output):
-    if not model_path.is_file():
-        print(f"{MODEL_RECORD}: not there, THD plot not drawn")
-        return
     curves = read_model_spectra(model_path)
+    if 0.0 not in curves:
+        raise PlotError(f"{model_path} has no record without jitter")
+    model = curves[0.0]
     points = transistor_points(run_folder)
 
     figure, (thd_axes, sfdr_axes) = plt.subplots(1, 2, figsize=(6.4, 3.0))
-    for corner, curve in curves.items():
-        colour = CORNER_COLOURS.get(corner)
-        thd_axes.semilogx(curve["frequency"] / 1e9, curve["thd"], color=colour, label=f"model {corner}")
-        sfdr_axes.semilogx(curve["frequency"] / 1e9, curve["sfdr"], color=colour, label=f"model {corner}")
+    # the slew term is extrapolated past the slopes it was fitted over
+    for axes, key in ((thd_axes, "thd"), (sfdr_axes, "sfdr")):
+        fitted = model["fitted"].astype(bool)
+        last = np.flatnonzero(fitted)[-1]
+        axes.semilogx(model["frequency"][:last + 1] / 1e9, model[key][:last + 1],
+                      color=CORNER_COLOURS.get("tt"), label="model tt")
+        axes.semilogx(model["frequency"][last:] / 1e9, model[key][last:],
+                      color=CORNER_COLOURS.get("tt"), linestyle=":", label="model tt, extrapolated")
     for corner in sorted({point[0] for point in points}):
         nominal = [(fin, thd) for name, fin, thd, sample in points if name == corner and not sample]
         samples = [(fin, thd) for name, fin, thd, sample in points if name == corner and sample]
