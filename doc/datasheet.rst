@@ -197,9 +197,34 @@ blocks on their schematics, at the typical corner unless a curve says otherwise.
    ``wake`` and a third panel shows ``wake`` and ``ready``. Otherwise it is the rise of
    ``en``, driven through the level shifter from a 1.2 V source.
 
-THD and SFDR against input frequency come from the model's long coherent records, with
-the transistor captures as points. That record (``runs/spectra.txt``) is not there yet,
-so the plot is not in this edition.
+.. figure:: thd_frequency.png
+
+   THD and SFDR against input frequency from the error-and-noise model fitted at tt
+   (``make spectra``, records of 4096 samples at 100 MS/s, no jitter), with the
+   transistor captures of |tha_run| as points (extracted core). Past 1.25 GHz the input
+   slope leaves the range that the slew term was fitted over, so the dotted part is an
+   extrapolation.
+
+Error-and-noise model
+---------------------
+
+The model in ``model/`` predicts each held sample from the input. The input passes the
+track-mode response and the hold edge's own response at its frequency, is read at the
+aperture instant (24 ps after the clock's hold edge at tt), and then goes through the
+static transfer of the buffer and follower and a slew term in the held value and the
+input's slope. Pedestal (a polynomial in the held value), droop over the 4.5 ns hold,
+hold-mode feedthrough of the input's change since the hold edge, aperture jitter (the
+slope times a normal timing error) and noise are added on top. The noise is the
+estimate of the ``noise`` bench (track-mode ``.noise`` at the hold nodes, kT/C and the
+output buffer in hold), because ngspice has no periodic noise analysis.
+
+The model bench fits every parameter from whole-circuit runs at the corner (a DC sweep
+and an AC run in track, one transient with four tones between 0.11 and 1.44 GHz that
+ends in a long hold, and the noise deck), then runs the transistor capture at
+1.015625 GHz and compares the two THD figures. The fitted parameters of the last
+``make spectra`` are in ``runs/model_parameters.json`` and its records in
+``runs/spectra.txt``. With clock jitter the records follow the jitter-limited SNR,
+-20 log10(2 pi f sigma), within 0.3 dB wherever jitter dominates.
 
 Results
 -------
