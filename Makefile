@@ -17,15 +17,28 @@ $(STAMP): requirements.txt
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs at once, the whole circuit's on all cores but one and each of
+# the others on one core, so the small core configuration hides behind the long one.
+CIRCUIT_JOBS ?= 7
 signoff: $(STAMP) layout logic-netlist
 	@echo "== open items (signoff/pending)"; cat signoff/pending
-	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config"; \
-		start=$$(date +%s); \
-		$(SIGNOFF) run $$config || exit 1; \
-		echo "== $$config took $$(( $$(date +%s) - start )) s"; \
-		$(PYTHON) -m measure.cputime build/signoff/$$(basename $$config .toml) || exit 1; \
-	done
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		case $$name in tha) jobs=$(CIRCUIT_JOBS);; *) jobs=1;; esac; \
+		( start=$$(date +%s); \
+		  $(SIGNOFF) run $$config -j $$jobs > build/logs/$$name.log 2>&1; status=$$?; \
+		  echo "== $$config took $$(( $$(date +%s) - start )) s on $$jobs cores" >> build/logs/$$name.log; \
+		  exit $$status ) & \
+		pids="$$pids $$!"; \
+	done; \
+	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "== signoff run $$config"; cat build/logs/$$name.log; \
+		$(PYTHON) -m measure.cputime build/signoff/$$name || failed=1; \
+	done; \
+	exit $$failed
 
 check: test signoff
 

@@ -9,12 +9,13 @@ ANALYSIS_TIME = re.compile(r"total analysis time \(seconds\)\s*=\s*(\S+)", re.IG
 
 
 def run_times(spec_folder):
-    """(bench, run, seconds or None) for every run folder under spec/."""
+    """(bench, run, seconds or None, is a command) for every run folder under spec/."""
     for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
             record = run / "cputime.txt"
             match = ANALYSIS_TIME.search(record.read_text()) if record.is_file() else None
-            yield bench.name, run.name, float(match[1]) if match else None
+            command = (run / "command.log").is_file()
+            yield bench.name, run.name, float(match[1]) if match else None, command
 
 
 def main(argv):
@@ -29,9 +30,10 @@ def main(argv):
     totals = defaultdict(float)
     counts = defaultdict(int)
     missing = []
-    for bench, run, seconds in run_times(spec_folder):
+    commands = []
+    for bench, run, seconds, command in run_times(spec_folder):
         if seconds is None:
-            missing.append(f"{bench}/{run}")
+            (commands if command else missing).append(f"{bench}/{run}")
             continue
         totals[bench] += seconds
         counts[bench] += 1
@@ -40,6 +42,8 @@ def main(argv):
     for bench in sorted(totals):
         print(f"  {bench:18} {counts[bench]:3d} runs {totals[bench]:9.1f} s")
     print(f"  {'all benches':18} {sum(counts.values()):3d} runs {sum(totals.values()):9.1f} s")
+    for name in commands:
+        print(f"  {name}: a command bench that records no ngspice time")
     for name in missing:
         print(f"  {name}: no time recorded (the run stopped before its end)")
     return 0
