@@ -66,8 +66,9 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
      - serious
      - ``en`` follows ``wake`` without the clock, and the clock is gated off while
        ``wake`` is low.
-     - Not built yet: the control logic is pending. ``powerdown`` runs with the
-       clock pins toggling and ``en`` driven low through the level shifter.
+     - ``powerdown`` at every corner runs ``tha_control`` on the kit's standard cells
+       from ``vdd_logic`` with ``clk`` at 100 MHz and ``wake`` low: 2.49 uA at ff, of
+       which 1.97 uA is the logic supply (the clock gate's own clock input), met.
    * - R6
      - ngspice's own SOA check stops at 1.6 V reverse Vbe and 5.1 V Vbc, so a 1.2 V
        reverse Vbe at 105 C passes unseen.
@@ -96,9 +97,13 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
      - The main batch is 80 to 110 CPU minutes, and control logic on transistors in
        every deck would multiply it.
      - minor
-     - Only ``wake``, ``powerdown`` and ``stress`` are to include the control logic.
-     - CI prints each bench's CPU time and the run's wall time: 75 CPU minutes of
-       ngspice analysis in the whole-circuit run, 13 minutes on 6 cores.
+     - Only ``wake``, ``powerdown`` and ``stress`` include the control logic.
+     - CI prints each bench's CPU time and each configuration's wall time. The logic's
+       420 transistors make ``stress`` about four times and ``wake`` about twice as
+       dear as before (wake now settles at 200 ns with 10 ps steps), and the whole
+       circuit's run held 158 CPU minutes of ngspice analysis, 39 minutes on 6 cores
+       of a shared machine. signoff now starts the longest benches first, and the core's
+       configuration runs beside the whole circuit's.
    * - R10
      - Rail-driven hv gates hold 3.465 V against a 3.3 V rating.
      - minor
@@ -114,7 +119,10 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
      - The synchroniser, counter and ``ready`` must clear asynchronously whenever
        ``wake`` or ``rst_n`` is low, and the logic bench must check a second wake
        without a reset between.
-     - Not built yet: the control logic is pending with this rule.
+     - The ``logic`` bench (Icarus, on the RTL and on its gates) checks the full
+       delay on a second wake without a reset between, among its other cases: 0
+       failures. The planted fault ``sync_not_cleared_by_wake`` (the synchroniser
+       cleared by reset alone) is caught by it.
    * - S2
      - The dummy drive followers sit at about 2 V Vce in every hold phase, over the
        npn13G2 limit.
