@@ -297,6 +297,47 @@ operating point at any corner, with ngspice stalling at the npn reference ``xqre
 on its own and merged with the power-down repairs, and ``vcc_gate`` sagged to 1.9 to 2.3 V at ss. The row stays open
 with this attempt recorded.
 
+A second attempt kept the two gate domains but took both rails from one divider of rhigh
+resistors, ``vgate_n`` at 0.9 vcc and ``vgate_p`` at 0.1 vcc, so both are set at DC in
+every state without a latch. A PMOS diode and an NMOS diode caught large sags, and about
+8 pF and 4 pF of cmim carried the edges. The NMOS lines kept the existing latch and
+drivers, now supplied from ``vgate_n``. The PMOS lines came from a current mirror that
+lifts ``en_hv_p`` to vcc while enabled and a switch to ``vgate_p`` that holds it in
+power-down, followed by plain inverters between ``vgate_p`` and vcc. ``en_late_p`` was
+made the same way in the bias cell. The precharge capacitors and keepers of the NMOS
+switches were held at ``vgate_n`` and ``pbias_pre`` at ``vgate_p``, so that no switch
+beside them sees a whole rail across its gate.
+
+Three causes of the enabled-state stall turned up on the way, all seen with track_ac at
+ss. A second latch for the PMOS lines, as in the first attempt, left the deck with no
+operating point, and the mirror in its place cleared it. The latch's default pull-up
+``XMDEFP`` drew 1.5 uA from ``vgate_n`` while enabled and pulled it 0.25 V low, which a
+200 um long device fixed. ``XMREFON``, whose source sits at 1.6 V, hardly conducted with
+its gate at ``vgate_n``, so ``iref`` rose to 2.64 V, the bench's reference source left
+saturation and vcc drew 15.5 mA instead of 18.0 mA. A PMOS there with its well on the pin
+again gave no operating point, and an NMOS 40 um wide in its own p-well, bulk on source,
+brought ``iref`` back to 1.78 V.
+
+With these, the enabled decks ran at ss on the extracted core (``signoff sim``, one
+corner each). track_ac gave 8.99 GHz of bandwidth, as before, and 0.17 dB of peaking.
+hold_feedthrough gave -59.5 dB, with -53.9 dB for the worst mismatch sample. capture gave
+-58.1 dBc THD, 59.7 dB SINAD and 56.6 mW. The power-down state then had no operating
+point. powerdown at tt and at ff stopped after dynamic gmin, true gmin and source
+stepping failed, with "timestep too small" in the transient operating point and every
+node NaN. The kit's HBT model reports a NaN temperature at the first iteration in the
+tree's design as well, which gets past it with gmin stepping.
+
+Operating points of the powerdown deck at ff narrow it down. The rails added to the
+tree's design converge, as do the new level shifter with the tree's bias cell and the new
+``XMREFON`` and wake sinks in the tree's bias cell. The new bias cell does not, nor does
+it with the delay chain, the precharge sources, the ``pbias_pre`` rail or the
+``en_late_p`` mirror put back one at a time. It converges only with every PMOS gate of
+the bias cell back on the NMOS lines. The stall is therefore tied to the bias cell's PMOS
+gate lines in power-down, but no single device was found. The stress bench was not run,
+so this attempt has no gate-voltage figure. By construction the static gate swing is
+0.9 vcc, 3.12 V at ff. The divider would add about 1.7 uA of power-down current at ff,
+an operating-point estimate. The attempt was not kept, and the row stays open.
+
 Input cascodes over 2.2 V during a fast supply ramp
 --------------------------------------------------
 
