@@ -115,16 +115,19 @@ def hbt_stress(devices, voltage):
     return result
 
 
-def hv_gate_source(devices, voltage):
-    """Largest |Vg - Vs| of each high-voltage MOS device over the run."""
+def hv_gate_stress(devices, voltage):
+    """Largest gate-oxide voltage of each high-voltage MOS device over the run, to source
+    or to drain, whichever is higher, as (volts, terminal) by instance."""
     result = {}
     for device in devices:
         if device.cell not in HV_MOS_CELLS:
             continue
         if len(device.nodes) != 4:
             raise MeasureError(f"{device.path} has {len(device.nodes)} nodes, {device.cell} has 4")
-        gate, source = (voltage(node, device) for node in device.nodes[1:3])
-        result[device.path] = float(np.max(np.abs(gate - source)))
+        drain, gate, source = (voltage(node, device) for node in device.nodes[:3])
+        to_source = float(np.max(np.abs(gate - source)))
+        to_drain = float(np.max(np.abs(gate - drain)))
+        result[device.path] = (to_source, "source") if to_source >= to_drain else (to_drain, "drain")
     return result
 
 

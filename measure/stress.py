@@ -4,12 +4,12 @@ import sys
 from collections import Counter
 
 from measure.cli import Report, main
-from measure.soa import count_violations, hv_gate_source
+from measure.soa import count_violations, hv_gate_stress
 
 
 def measure(folder):
     soa = count_violations(folder, "stress.txt")
-    gate_source = hv_gate_source(soa.devices, soa.voltage)
+    gates = hv_gate_stress(soa.devices, soa.voltage)
 
     report = Report()
     report.figures["soa_violations"] = soa.count
@@ -19,12 +19,13 @@ def measure(folder):
     report.notes.append(f"leaf cells: {listing}")
     report.notes.append(soa.summary)
 
-    if gate_source:
-        worst = max(gate_source, key=gate_source.get)
-        report.figures["hv_vgs_max"] = gate_source[worst]
-        report.notes.append(f"largest hv MOS gate-source voltage at {worst}")
+    if gates:
+        worst = max(gates, key=lambda path: gates[path][0])
+        volts, terminal = gates[worst]
+        report.figures["hv_gate_max"] = volts
+        report.notes.append(f"largest hv MOS gate voltage at {worst}, gate to {terminal}")
     else:
-        report.notes.append("no hv MOS instance, so hv_vgs_max is not reported")
+        report.notes.append("no hv MOS instance, so hv_gate_max is not reported")
     return report
 
 

@@ -41,18 +41,19 @@ def test_case_netlist_flattens_like_ngspice(tmp_path):
     ]
 
 
-@pytest.mark.parametrize("changes, count", [
-    ({}, 3),
-    ({"em": [0, 0, 1.8, 0]}, 2),
-    ({"vcc": [0, 4.7, 2.5, 0.5]}, 4),
+@pytest.mark.parametrize("changes, count, gate", [
+    ({}, 3, 1.5),
+    ({"em": [0, 0, 1.8, 0]}, 2, 1.3),
+    ({"vcc": [0, 4.7, 2.5, 0.5]}, 4, 1.5),
 ])
-def test_soa_count(tmp_path, changes, count):
+def test_soa_count(tmp_path, changes, count, gate):
     # run.log warns of Vce on x1.xcore.xqf_p and x1.xq2; reverse Vbe of x1.xq2 is 1.2 V, and
     # 4.7 V on vcc puts 3.9 V across both collector-base junctions
     case_run(tmp_path, **changes)
     report = stress.measure(tmp_path)
     assert report.figures["soa_violations"] == count
-    assert report.figures["hv_vgs_max"] == pytest.approx(1.2)
+    # gate 0.5 V, source at most 1.7 V, drain em at most 2.0 V (1.8 V)
+    assert report.figures["hv_gate_max"] == pytest.approx(gate)
 
 
 def test_warning_kinds_are_counted_once_per_instance():
@@ -113,15 +114,29 @@ def test_hv_gate_source_worst_device(tmp_path, first, second):
     (tmp_path / "run.sp").write_text(DECK)
     (tmp_path / "cells.spice").write_text(CELLS)
     (tmp_path / "run.log").write_text("no warnings\n")
-    write_nodes(tmp_path, {"d": [3.0] * 4, "vee": [0.0] * 4, "g1": [0, first, 0, 0], "s1": [0.0] * 4,
+    write_nodes(tmp_path, {"d": [1.0] * 4, "vee": [0.0] * 4, "g1": [0, first, 0, 0], "s1": [0.0] * 4,
                            "g2": [0.0] * 4, "s2": [0, 0, 0, second], "xbuf.inner": [0.0] * 4})
     devices = flatten(read_netlist(tmp_path / "run.sp", tmp_path))
     assert [(device.path, device.nodes) for device in devices] == [
         ("xm1", ["d", "g1", "s1", "vee"]), ("xm2", ["d", "g2", "s2", "vee"]),
         ("xbuf.xq", ["d", "g1", "xbuf.inner", "0"])]
     report = stress.measure(tmp_path)
-    assert report.figures["hv_vgs_max"] == pytest.approx(3.1)
+    assert report.figures["hv_gate_max"] == pytest.approx(3.1)
     assert report.figures["soa_violations"] == 0
+    worst = "xm2, gate to source" if second > first else "xm1, gate to source"
+    assert f"largest hv MOS gate voltage at {worst}" in report.notes[-1]
+
+
+@pytest.mark.parametrize("drain", [3.3, -3.3])
+def test_hv_gate_to_drain_counts(tmp_path, drain):
+    (tmp_path / "run.sp").write_text(DECK)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "run.log").write_text("no warnings\n")
+    write_nodes(tmp_path, {"d": [0, drain, 0, 0], "vee": [0.0] * 4, "g1": [0.2, 0, 0, 0], "s1": [0.0] * 4,
+                           "g2": [0.0] * 4, "s2": [0, 0, 0, 2.0], "xbuf.inner": [0.0] * 4})
+    report = stress.measure(tmp_path)
+    assert report.figures["hv_gate_max"] == pytest.approx(abs(drain))
+    assert "gate to drain" in report.notes[-1]
 
 
 def test_include_outside_run_folder_fails(tmp_path):
