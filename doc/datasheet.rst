@@ -192,10 +192,9 @@ blocks on their schematics, at the typical corner unless a curve says otherwise.
 
    Wake-up with a 200 mV differential DC input at tt (``wake`` bench of |tha_run|,
    extracted core). The lower panel is each held sample's distance from the settled
-   value against the 2.5 mV limit, and the dotted line marks 50 ns after the release.
-   Where the testbench drives ``en`` from ``tha_control``, the release is the rise of
-   ``wake`` and a third panel shows ``wake`` and ``ready``. Otherwise it is the rise of
-   ``en``, driven through the level shifter from a 1.2 V source.
+   value against the 2.5 mV limit, and the dotted line marks 50 ns after the release,
+   the rise of ``wake`` at ``tha_control``, which runs on the kit's standard cells. The
+   third panel shows ``wake`` and ``ready``.
 
 .. figure:: thd_frequency.png
 
@@ -247,15 +246,13 @@ figures are in the results table, and the causes below were seen in |tha_run|.
   entering power-down, and at ss one of them passes it again at the first hold edge after
   a wake. The design failures document records the attempts (Switch tails and hold
   cascodes on entering power-down).
-- hv MOS gate voltage (``hv_gate``). Every hv gate that is driven from rail to rail sees
-  the whole supply, which exceeds the 3.3 V maximum of the SG13G2 Process Specification
-  (sections 2.4 and 2.5) at tt and ff. A reduced-swing enable was tried and not kept
-  (design failures document, hv MOS gates over the process rating).
-- Model against transistors (``model_agreement``). The error-and-noise model and its
-  bench are not in the run.
-- Control logic rows. The wake sequencer's testbench and reset test were not in the
-  recorded run, and its script for the stock OpenROAD flow is not built, so route and
-  slack are open too.
+- hv MOS gate voltage (``hv_gate``, a row of the project's own). Every hv gate that is
+  driven from rail to rail sees the whole supply, which exceeds the 3.3 V maximum of the
+  SG13G2 Process Specification (sections 2.4 and 2.5) at tt and ff, and the stress bench
+  takes the gate voltage to the drain as well as to the source. Two reduced-swing enable
+  drives were tried and not kept, because one left the enabled decks and the other the
+  power-down deck without an operating point (design failures document, hv MOS gates over
+  the process rating).
 - Corner crossings. Three crossing runs stopped in ngspice with "timestep too small"
   before giving a figure (stress at ff with 1.45 V and 1.55 V common mode, wake at ff
   with the wcs passives), and the SOA count misses there as it does at the corners.
