@@ -59,7 +59,7 @@ Cload_n outn 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 200n 0 5p
+tran 5p 200n 0 10p
 wrdata stress.txt all
 rusage time > cputime.txt
 .endc

@@ -373,8 +373,8 @@ affected. The clear is now computed in ``always_comb``, which the language runs 
 time zero after every process has started, and the reset test counts none on the RTL and
 on the gates.
 
-Logic on transistors slows the wake deck sixfold
-------------------------------------------------
+Logic on transistors slows the wake and stress decks
+----------------------------------------------------
 
 With ``tha_control`` on the kit's standard cells in the wake deck, ngspice spent most of
 its time evaluating their 420 PSP transistors at every step, and the wake run at tt took
@@ -382,4 +382,7 @@ its time evaluating their 420 PSP transistors at every step, and the wake run at
 (124 s against 108 s running, 28 s without the logic), so the cost is the device count rather
 than its edges. The wake deck now takes its settled sample at 200 ns
 instead of 290 ns and steps at most 10 ps, which suits its DC input. The run takes 308 s,
-and the wake-up error moved from 2.9 uV to 3.4 uV.
+and the wake-up error moved from 2.9 uV to 3.4 uV. The stress deck steps at most 10 ps
+too, a hundred points a period of its 1 GHz overdrive. At tt it then took 333 s against
+606 s and found the same two SOA events on the same devices at the same instants, with
+the same largest hv gate voltage to 0.1 mV (3.3807 V).
