@@ -100,10 +100,10 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
      - Only ``wake``, ``powerdown`` and ``stress`` include the control logic.
      - CI prints each bench's CPU time and each configuration's wall time. The logic's
        420 transistors make ``stress`` about four times and ``wake`` about twice as
-       dear as before (wake now settles at 200 ns with 10 ps steps), and the whole
-       circuit's run held 158 CPU minutes of ngspice analysis, 39 minutes on 6 cores
-       of a shared machine. signoff now starts the longest benches first, and the core's
-       configuration runs beside the whole circuit's.
+       dear as before. The wake and stress decks now step at most 10 ps (wake settles at
+       200 ns), and the core's configuration runs beside the whole circuit's. The last
+       ``make signoff`` held 103 CPU minutes of ngspice analysis and took 23.5 minutes,
+       the whole circuit on 7 cores and the core on one.
    * - R10
      - Rail-driven hv gates hold 3.465 V against a 3.3 V rating.
      - minor
