@@ -86,6 +86,7 @@ Two commands do everything, including the set-up of the Python packages that the
 | `make crossings` | runs the short benches at the crossings of the specification's ranges, on the extracted core, and records them in `runs/crossings.txt` (outside CI) |
 | `make optable` | operating-point table of every HBT at tt, ss, ff and at 105 C with 3.135 V, recorded in `runs/optable.txt` (outside CI) |
 | `make logic` | runs the wake sequencer's testbench and reset test in Icarus, on the RTL and on its gates |
+| `make spectra` | runs the model bench at tt, then the fitted model for records of 4096 samples from 0.1 to 4 GHz with clock jitter from 0 to 1 ps, recorded in `runs/spectra.txt` and `runs/model_parameters.json` (outside CI) |
 | `make flow` | runs `tha_control` through the stock OpenROAD flow under `build/flow` and prints the route violations and the worst slack at each Liberty corner |
 | `make logic-netlist` | maps `tha_control` onto the kit's standard cells with Yosys and writes the SPICE netlist that the wake, powerdown and stress decks include; `make check` runs it first |
 | `make datasheet` | redraws the datasheet's plots and rewrites its results table and the one above from the last `signoff run` in `build/signoff/` (run `make check` first) |
