@@ -338,6 +338,13 @@ so this attempt has no gate-voltage figure. By construction the static gate swin
 0.9 vcc, 3.12 V at ff. The divider would add about 1.7 uA of power-down current at ff,
 an operating-point estimate. The attempt was not kept, and the row stays open.
 
+The stress bench now takes each hv device's gate voltage to its drain as well as to its
+source, because both stress the oxide. In the committed design the gate-to-drain figure
+is the larger at ff, 3.55 V on ``xbias.xmpbuptie``. An off switch with its gate at one
+rail and its drain at the other then sees the whole supply, so a reduced gate swing alone
+cannot meet the row, and every switch that blocks the supply would need a second device
+in series as well.
+
 Input cascodes over 2.2 V during a fast supply ramp
 --------------------------------------------------
 
