@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 from doc.results import ResultsError, extracted_cells, project_path, run_date  # noqa: E402
 from measure import capture, spectrum, track_ac  # noqa: E402
 from measure.data import MeasureError, read_params, read_table  # noqa: E402
-from measure.sampling import TIME_SLACK, output_samples  # noqa: E402
+from measure.sampling import TIME_SLACK, output_samples, record_samples  # noqa: E402
 from measure.wake import WAKE_DELAY  # noqa: E402
 
 DEFAULT_RUN = "build/signoff/tha"
@@ -241,24 +241,11 @@ def held_spectrum(folder):
         params = read_params(folder / "capture.params")
         fin, fs = params.positive("fin"), params.positive("fs")
         count = params.count("nsamples")
-        instants, values = output_samples(table)
+        _, values = record_samples(table, params.number("t_start"), count)
+        result = spectrum.analyse(values, fin, fs)
     except MeasureError as error:
         raise PlotError(f"{folder}: {error}") from None
-    chosen = instants >= params.number("t_start") - TIME_SLACK
-    values = values[chosen][:count]
-    if values.size < count:
-        raise PlotError(f"{folder}: only {values.size} samples after t_start, {count} are needed")
-    result = spectrum.analyse(values, fin, fs)
-
-    # spectrum.analyse keeps no bin levels, so they are taken again here with its scaling
-    # (one-sided power, Nyquist counted once) and held to its harmonic levels
-    amplitude = np.abs(np.fft.rfft(values))
-    amplitude[1:(count + 1) // 2] *= np.sqrt(2)
-    levels = 20 * np.log10(np.maximum(amplitude / amplitude[result.fundamental_bin], 1e-300))
-    for order, target, level in result.harmonics:
-        if abs(levels[target] - level) > 0.01 and level > SPECTRUM_FLOOR_DBC:
-            raise PlotError(f"{folder}: H{order} is {levels[target]:.2f} dBc here and {level:.2f} dBc "
-                            f"in spectrum.analyse")
+    levels = 10 * np.log10(np.maximum(result.power / result.power[result.fundamental_bin], 1e-300))
     bins = np.arange(1, levels.size)
     return bins * fs / count, levels[1:], result, fin, count
 

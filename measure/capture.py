@@ -7,7 +7,7 @@ import numpy as np
 from measure import spectrum
 from measure.cli import Report, main
 from measure.data import MeasureError, read_params, read_table, window_mean
-from measure.sampling import TIME_SLACK, output_samples
+from measure.sampling import record_samples
 
 # supplies whose voltage has its own parameter name
 SUPPLY_VOLTAGES = {"vcc": "vdd", "vlogic": "vdd_logic"}
@@ -39,12 +39,7 @@ def measure(folder):
     count = params.count("nsamples")
     start = params.number("t_start")
 
-    instants, values = output_samples(table)
-    chosen = instants >= start - TIME_SLACK
-    if np.count_nonzero(chosen) < count:
-        raise MeasureError(
-            f"only {np.count_nonzero(chosen)} samples at or after t_start, {count} are needed")
-    instants, values = instants[chosen][:count], values[chosen][:count]
+    instants, values = record_samples(table, start, count)
 
     # a clock that does not run at fs would make the record incoherent
     periods = np.diff(instants) * fs

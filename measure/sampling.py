@@ -54,3 +54,14 @@ def output_samples(table):
     if instants.size == 0:
         raise MeasureError(f"{table.path.name}: no track edge found on clkp-clkn")
     return instants, np.interp(instants, time, output)
+
+
+def record_samples(table, start, count):
+    """Instants and values of the first count held samples at or after start."""
+    instants, values = output_samples(table)
+    chosen = instants >= start - TIME_SLACK
+    found = np.count_nonzero(chosen)
+    if found < count:
+        raise MeasureError(f"{table.path.name}: only {found} samples at or after t_start, "
+                           f"{count} are needed")
+    return instants[chosen][:count], values[chosen][:count]

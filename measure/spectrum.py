@@ -23,6 +23,8 @@ class Spectrum:
     amplitude: float
     harmonics: list = field(default_factory=list)
     skipped: list = field(default_factory=list)
+    # one-sided power of every bin, Nyquist counted once
+    power: np.ndarray = None
 
 
 # ngspice echoes parameters with six significant digits, so fin can be off by 5e-6
@@ -66,4 +68,5 @@ def analyse(samples, fin, fs):
         fundamental_bin=fundamental,
         amplitude=float(np.sqrt(2 * signal)),
         harmonics=harmonics,
-        skipped=skipped)
+        skipped=skipped,
+        power=power)

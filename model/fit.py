@@ -8,7 +8,7 @@ from scipy.optimize import least_squares
 
 from measure import noise as noise_bench
 from measure.data import MeasureError, read_params, read_table
-from measure.sampling import TIME_SLACK, clock_edges, differential, output_samples
+from measure.sampling import clock_edges, differential, record_samples
 from model.decks import transient
 from model.equations import Parameters, Tone, held_samples, ktc_rms
 
@@ -160,12 +160,7 @@ def hold(table, params, tones):
 
 def held_record(table, params, count):
     """Hold edges, sample instants and held values of the sampled part of a run."""
-    instants, values = output_samples(table)
-    chosen = instants >= params.number("t_start") - TIME_SLACK
-    if np.count_nonzero(chosen) < count:
-        raise MeasureError(f"{table.path.name}: {np.count_nonzero(chosen)} samples at or after "
-                           f"t_start, {count} are needed")
-    instants, values = instants[chosen][:count], values[chosen][:count]
+    instants, values = record_samples(table, params.number("t_start"), count)
 
     time = table.column("time")
     edges = clock_edges(time, differential(table, "clkp", "clkn"), rising=False)
