@@ -8,14 +8,18 @@ from pathlib import Path
 ANALYSIS_TIME = re.compile(r"total analysis time \(seconds\)\s*=\s*(\S+)", re.IGNORECASE)
 
 
+def analysis_seconds(record):
+    """ngspice's total analysis time from a run's cputime.txt, or None if it has none."""
+    match = ANALYSIS_TIME.search(record.read_text()) if record.is_file() else None
+    return float(match[1]) if match else None
+
+
 def run_times(spec_folder):
     """(bench, run, seconds or None, is a command) for every run folder under spec/."""
     for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
         for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-            record = run / "cputime.txt"
-            match = ANALYSIS_TIME.search(record.read_text()) if record.is_file() else None
             command = (run / "command.log").is_file()
-            yield bench.name, run.name, float(match[1]) if match else None, command
+            yield bench.name, run.name, analysis_seconds(run / "cputime.txt"), command
 
 
 def main(argv):

@@ -4,6 +4,7 @@ import re
 import subprocess
 from pathlib import Path
 
+from measure import cputime
 from measure.data import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -84,11 +85,10 @@ def log_failures(text):
 def analysis_seconds(folder):
     """ngspice's own analysis time of a run, from its cputime.txt."""
     path = Path(folder) / "cputime.txt"
-    match = re.search(r"total analysis time \(seconds\)\s*=\s*(\S+)",
-                      path.read_text() if path.is_file() else "", re.IGNORECASE)
-    if not match:
+    seconds = cputime.analysis_seconds(path)
+    if seconds is None:
         raise SimulationError(f"{path} records no analysis time")
-    return float(match[1])
+    return seconds
 
 
 def reached(table, stop):
