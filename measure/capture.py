@@ -31,6 +31,16 @@ def supply_power(table, params, start, stop):
     return power
 
 
+def output_headroom(table, params, start, stop):
+    """Smallest voltage left across the output current sources, vcc less the higher output."""
+    time = table.column("time")
+    inside = (time >= start) & (time <= stop)
+    if not np.any(inside):
+        raise MeasureError(f"{table.path.name} has no point between {start:.4g} s and {stop:.4g} s")
+    highest = np.maximum(table.column("outp")[inside], table.column("outn")[inside])
+    return params.number("vdd") - float(np.max(highest))
+
+
 def measure(folder):
     table = read_table(folder / "capture.txt")
     params = read_params(folder / "capture.params")
@@ -54,6 +64,7 @@ def measure(folder):
     report.figures["thd_dbc"] = result.thd_dbc
     report.figures["sinad_db"] = result.sinad_db
     report.figures["power_mw"] = 1e3 * sum(power.values())
+    report.figures["output_headroom_v"] = output_headroom(table, params, start, start + count / fs)
 
     largest = ", ".join(f"H{order} {level:.2f} dBc (bin {target})"
                         for order, target, level in result.harmonics[:3])

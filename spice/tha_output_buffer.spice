@@ -2,11 +2,13 @@
 .subckt tha_output_buffer vcc vee h_p h_n pbias outp outn
 
 * followers
-* wide, so the small overdrive leaves the current source about 0.45 V
-XMsf_p vee h_p outp outp sg13_hv_pmos w=200u l=0.45u ng=20 as=39.5p ad=39.5p ps=217.9u pd=217.9u
-XMsf_n vee h_n outn outn sg13_hv_pmos w=200u l=0.45u ng=20 as=39.5p ad=39.5p ps=217.9u pd=217.9u
+* Wide and at 0.5 mA, so |Vgs| is 0.95 V at ss and the output stays low enough for its
+* source. At 1 mA and half the width the source was left with 0.30 V at the signal
+* peak, in its knee, and its current moved with the signal.
+XMsf_p vee h_p outp outp sg13_hv_pmos w=400u l=0.45u ng=40 as=79p ad=79p ps=435.8u pd=435.8u
+XMsf_n vee h_n outn outn sg13_hv_pmos w=400u l=0.45u ng=40 as=79p ad=79p ps=435.8u pd=435.8u
 
-* current sources, 10x the bias unit for 1 mA
-XMcs_p outp pbias vcc vcc sg13_hv_pmos w=200u l=0.5u ng=40 as=38.75p ad=38.75p ps=220.5u pd=220.5u
-XMcs_n outn pbias vcc vcc sg13_hv_pmos w=200u l=0.5u ng=40 as=38.75p ad=38.75p ps=220.5u pd=220.5u
+* current sources, 5x the bias unit for 0.5 mA
+XMcs_p outp pbias vcc vcc sg13_hv_pmos w=100u l=0.5u ng=20 as=19.4p ad=19.4p ps=110.3u pd=110.3u ; knee near 0.2 V
+XMcs_n outn pbias vcc vcc sg13_hv_pmos w=100u l=0.5u ng=20 as=19.4p ad=19.4p ps=110.3u pd=110.3u
 .ends tha_output_buffer

@@ -138,7 +138,7 @@ def test_capture_command_line(tmp_path):
                             cwd=Path(__file__).resolve().parents[1], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    assert sorted(figures) == ["power_mw", "sinad_db", "thd_dbc"]
+    assert sorted(figures) == ["output_headroom_v", "power_mw", "sinad_db", "thd_dbc"]
     assert float(figures["thd_dbc"]) == pytest.approx(-60.0, abs=0.01)
 
 
