@@ -57,7 +57,8 @@ alter vpin_p dc = tracked_p
 alter vpin_n dc = tracked_n
 
 * track-mode noise at the hold nodes
-noise v(xdut.h_p,xdut.h_n) vsig_p dec 20 1e6 20e9 1
+* Swept to 200 GHz, well past the follower's emitter pole, so that the sum has settled.
+noise v(xdut.h_p,xdut.h_n) vsig_p dec 20 1e6 200e9 1
 setplot noise1
 wrdata noise_track.txt onoise_spectrum
 setplot noise2

@@ -1,4 +1,4 @@
-"""Held-sample output noise: track-mode noise at the hold nodes, kT/C and the output buffer in hold."""
+"""Held-sample output noise: track-mode noise at the hold nodes and the output buffer in hold."""
 
 import os
 import sys
@@ -20,9 +20,16 @@ LISTED_HOLD = 3
 # the total back.
 TOTAL_TOLERANCE = 0.01
 
+# The held sample keeps the track-mode noise of the instant it was taken, so the track
+# spectrum is integrated until it has settled, past the follower's emitter pole near
+# 27 GHz. That integral already holds the follower's own noise on the hold capacitance,
+# its kT/C, which is therefore not added again. The limit of the specification's
+# estimate (20 GHz, plus kT/C) is printed beside it.
+SETTLED_FROM = 100e9
+SPEC_LIMIT = 20e9
 
-def integrated(path):
-    """Mean-square noise of a spectrum file, by the trapezoid rule over frequency."""
+
+def read_spectrum(path):
     table = read_table(path)
     frequency = table.column("frequency")
     density = table.column("onoise_spectrum")
@@ -30,7 +37,22 @@ def integrated(path):
         raise MeasureError(f"{path.name}: frequencies are not increasing")
     if np.any(density < 0):
         raise MeasureError(f"{path.name}: onoise_spectrum has a negative value")
-    return float(np.sum((density[1:] ** 2 + density[:-1] ** 2) * np.diff(frequency)) / 2), frequency
+    return frequency, density
+
+
+def integrated(frequency, density, limit=None):
+    """Mean-square noise from the first frequency up to limit (default: the last), trapezoid rule."""
+    if limit is not None:
+        if not frequency[0] < limit <= frequency[-1]:
+            raise MeasureError(f"the spectrum ({frequency[0]:.3g} Hz to {frequency[-1]:.3g} Hz) "
+                               f"does not reach {limit:.3g} Hz")
+        power = np.interp(limit, frequency, density ** 2)
+        inside = frequency < limit
+        frequency = np.append(frequency[inside], limit)
+        squared = np.append(density[inside] ** 2, power)
+    else:
+        squared = density ** 2
+    return float(np.sum((squared[1:] + squared[:-1]) * np.diff(frequency)) / 2)
 
 
 def read_contributions(path):
@@ -155,8 +177,14 @@ def hold_probe(params):
 
 def measure(folder):
     params = read_params(folder / "noise.params")
-    track, frequency = integrated(folder / "noise_track.txt")
-    hold, _ = integrated(folder / "noise_hold.txt")
+    frequency, density = read_spectrum(folder / "noise_track.txt")
+    if frequency[-1] < SETTLED_FROM:
+        raise MeasureError(f"noise_track.txt ends at {frequency[-1]:.3g} Hz, "
+                           f"short of {SETTLED_FROM:.3g} Hz")
+    track = integrated(frequency, density)
+    track_settling = integrated(frequency, density, SETTLED_FROM)
+    track_spec = integrated(frequency, density, SPEC_LIMIT)
+    hold = integrated(*read_spectrum(folder / "noise_hold.txt"))
     capacitance, gain = hold_probe(params)
 
     kelvin = corner_temperature(params) + ZERO_CELSIUS
@@ -167,8 +195,10 @@ def measure(folder):
     track_out = gain ** 2 * track
     ktc_out = gain ** 2 * sampled
     report = Report()
-    report.figures["output_noise_uv"] = 1e6 * np.sqrt(track_out + ktc_out + hold)
+    report.figures["output_noise_uv"] = 1e6 * np.sqrt(track_out + hold)
     report.figures["track_noise_uv"] = 1e6 * np.sqrt(track_out)
+    report.figures["track_noise_100ghz_uv"] = 1e6 * gain * np.sqrt(track_settling)
+    report.figures["noise_20ghz_ktc_uv"] = 1e6 * np.sqrt(gain ** 2 * (track_spec + sampled) + hold)
     report.figures["ktc_noise_uv"] = 1e6 * np.sqrt(ktc_out)
     report.figures["hold_noise_uv"] = 1e6 * np.sqrt(hold)
     report.figures["c_hold_p_pf"] = 1e12 * capacitance["p"]
@@ -176,8 +206,8 @@ def measure(folder):
     report.figures["gain_hold_to_out"] = gain
 
     report.notes.append(f"estimate: track-mode .noise at the hold nodes over {frequency[0]:.3g} Hz "
-                        f"to {frequency[-1]:.3g} Hz and kT/C, both times the hold-to-output gain "
-                        f"{gain:.4f}, plus the outputs' own noise in hold; all in uV rms at the output")
+                        f"to {frequency[-1]:.3g} Hz times the hold-to-output gain {gain:.4f}, "
+                        f"plus the outputs' own noise in hold; all in uV rms at the output")
     report.notes.append(f"hold capacitance from the probe run: h_p {1e12 * capacitance['p']:.4f} pF, "
                         f"h_n {1e12 * capacitance['n']:.4f} pF, at {kelvin - ZERO_CELSIUS:g} C")
 
@@ -190,6 +220,12 @@ def measure(folder):
     report.notes.append(f"hold at the output {1e6 * total:.4g} uV rms (ngspice total), largest devices:")
     for name, value in devices[:LISTED_HOLD]:
         report.notes.append(f"  hold {short(name)} {1e6 * value:.4g} uV rms")
+    report.notes.append(f"track-mode part up to {SETTLED_FROM:.3g} Hz "
+                        f"{1e6 * gain * np.sqrt(track_settling):.4g} uV, "
+                        f"up to {frequency[-1]:.3g} Hz {1e6 * np.sqrt(track_out):.4g} uV; "
+                        f"kT/C ({1e6 * np.sqrt(ktc_out):.4g} uV) is part of it and not added")
+    report.notes.append(f"the specification's estimate, track-mode to {SPEC_LIMIT:.3g} Hz plus kT/C, "
+                        f"is {report.figures['noise_20ghz_ktc_uv']:.4g} uV")
     return report
 
 

@@ -181,8 +181,8 @@ def measure(folder):
                             f"{math.degrees(np.angle(gain)):.1f} deg against the source")
     parts = quality["noise"]
     report.notes.append(
-        f"sampled noise (an estimate from .noise): track {1e6 * parts['track']:.4g}, kT/C "
-        f"{1e6 * parts['ktc']:.4g}, output buffer in hold {1e6 * parts['hold']:.4g} uV rms at the output")
+        f"sampled noise (an estimate from .noise): track {1e6 * parts['track']:.4g} (kT/C "
+        f"{1e6 * parts['ktc']:.4g} of it), output buffer in hold {1e6 * parts['hold']:.4g} uV rms at the output")
     report.notes.append(f"model at {fin / 1e9:.7g} GHz: {harmonics_text(model_spectrum)}")
     report.notes.append(f"transistors at {fin / 1e9:.7g} GHz: {harmonics_text(transistor_spectrum)}")
     report.notes.append(f"parameters in {PARAMETERS_FILE}")

@@ -259,19 +259,19 @@ def dynamic(parameters, tones, hold_edges, values, terms=SLEW_TERMS):
 
 
 def noise(folder):
-    """Sampled output noise from the noise run: track noise and kT/C through the hold-to-output
-    gain, plus the output buffer's own noise in hold. An estimate, since ngspice has no
-    periodic noise analysis."""
-    params = read_params(folder / "noise.params")
-    track, _ = noise_bench.integrated(folder / "noise_track.txt")
-    held, _ = noise_bench.integrated(folder / "noise_hold.txt")
-    capacitance, gain = noise_bench.hold_probe(params)
-    celsius = noise_bench.corner_temperature(params)
-    ktc = ktc_rms(capacitance["p"], capacitance["n"], celsius)
-    parts = {"track": gain * math.sqrt(track), "ktc": gain * ktc, "hold": math.sqrt(held)}
-    total = math.sqrt(sum(value ** 2 for value in parts.values()))
-    return total, parts, {"c_hold_p": capacitance["p"], "c_hold_n": capacitance["n"],
-                          "gain_hold_to_out": gain}
+    """Sampled output noise from the noise run, as the noise bench takes it: track-mode noise
+    at the hold nodes, settled, through the hold-to-output gain, plus the output buffer's own
+    noise in hold. The settled track noise holds kT/C, which is given apart but not added.
+    An estimate, since ngspice has no periodic noise analysis."""
+    figures = noise_bench.measure(folder).figures
+    celsius = noise_bench.corner_temperature(read_params(folder / "noise.params"))
+    ktc = ktc_rms(1e-12 * figures["c_hold_p_pf"], 1e-12 * figures["c_hold_n_pf"], celsius)
+    parts = {"track": 1e-6 * figures["track_noise_uv"], "ktc": figures["gain_hold_to_out"] * ktc,
+             "hold": 1e-6 * figures["hold_noise_uv"]}
+    total = 1e-6 * figures["output_noise_uv"]
+    return total, parts, {"c_hold_p": 1e-12 * figures["c_hold_p_pf"],
+                          "c_hold_n": 1e-12 * figures["c_hold_n_pf"],
+                          "gain_hold_to_out": figures["gain_hold_to_out"]}
 
 
 def read_sines(folder):

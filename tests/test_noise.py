@@ -34,7 +34,8 @@ def probe_lines(c_p=1.2e-12, c_n=1.0e-12, gain=0.9, current=1.0):
 
 
 def write_noise(folder, lines=None, temperature="temp_c 27"):
-    spectrum(folder / "noise_track.txt", [1e6, 1e9, 1e10, 2e10], [2e-8, 2e-8, 1e-8, 1e-8])
+    spectrum(folder / "noise_track.txt", [1e6, 1e9, 1e10, 2e10, 1e11, 2e11],
+             [2e-8, 2e-8, 1e-8, 1e-8, 2e-9, 0.0])
     spectrum(folder / "noise_hold.txt", [1e6, 2e10], [5e-9, 5e-9])
     lines = probe_lines() if lines is None else lines
     text = "\n".join(lines + [f"f_probe {F_PROBE:g}", "i_probe 1", temperature]) + "\n"
@@ -46,17 +47,38 @@ def write_noise(folder, lines=None, temperature="temp_c 27"):
 def test_known_answer(tmp_path):
     write_noise(tmp_path)
     figures = noise.measure(tmp_path).figures
-    track = 4e-16 * (1e9 - 1e6) + 2.5e-16 * 9e9 + 1e-16 * 1e10
+    to_20ghz = 4e-16 * (1e9 - 1e6) + 2.5e-16 * 9e9 + 1e-16 * 1e10
+    to_100ghz = to_20ghz + 0.52e-16 * 8e10
+    track = to_100ghz + 0.02e-16 * 1e11
     ktc = 1.380649e-23 * KELVIN * (1 / 1.2e-12 + 1 / 1.0e-12)
     hold = 25e-18 * (2e10 - 1e6)
     assert figures["c_hold_p_pf"] == pytest.approx(1.2, rel=1e-6)
     assert figures["c_hold_n_pf"] == pytest.approx(1.0, rel=1e-6)
     assert figures["gain_hold_to_out"] == pytest.approx(0.9, rel=1e-9)
     assert figures["track_noise_uv"] == pytest.approx(1e6 * 0.9 * np.sqrt(track), rel=1e-6)
+    assert figures["track_noise_100ghz_uv"] == pytest.approx(1e6 * 0.9 * np.sqrt(to_100ghz), rel=1e-6)
     assert figures["ktc_noise_uv"] == pytest.approx(1e6 * 0.9 * np.sqrt(ktc), rel=1e-6)
     assert figures["hold_noise_uv"] == pytest.approx(1e6 * np.sqrt(hold), rel=1e-6)
-    expected = 1e6 * np.sqrt(0.81 * (track + ktc) + hold)
+    # kT/C is part of the settled track-mode sum, so it counts once
+    expected = 1e6 * np.sqrt(0.81 * track + hold)
     assert figures["output_noise_uv"] == pytest.approx(expected, rel=1e-6)
+    literal = 1e6 * np.sqrt(0.81 * (to_20ghz + ktc) + hold)
+    assert figures["noise_20ghz_ktc_uv"] == pytest.approx(literal, rel=1e-6)
+
+
+def test_limit_inside_a_segment():
+    frequency = np.array([0.0, 10.0])
+    density = np.array([1.0, 3.0])
+    # density squared runs from 1 to 9, so 5 at the limit of 5
+    assert noise.integrated(frequency, density, 5.0) == pytest.approx((1 + 5) / 2 * 5)
+    assert noise.integrated(frequency, density) == pytest.approx((1 + 9) / 2 * 10)
+
+
+def test_short_sweep_fails(tmp_path):
+    write_noise(tmp_path)
+    spectrum(tmp_path / "noise_track.txt", [1e6, 1e9, 2e10], [2e-8, 2e-8, 1e-8])
+    with pytest.raises(MeasureError, match="short of"):
+        noise.measure(tmp_path)
 
 
 def test_capacitance_printed(tmp_path):
@@ -74,7 +96,7 @@ def test_contributors_in_the_unit_of_the_total(tmp_path):
     assert notes[3] == "  track n.xr1.nr1 40.54 uV rms"
     assert notes[4] == "  track r2 33.36 uV rms"
     assert notes[5].startswith("hold at the output 57.49 uV rms")
-    assert notes[6:] == ["  hold r1 46.94 uV rms", "  hold r2 33.19 uV rms"]
+    assert notes[6:8] == ["  hold r1 46.94 uV rms", "  hold r2 33.19 uV rms"]
 
 
 def test_repeated_part_names_both_count():
