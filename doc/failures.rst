@@ -27,7 +27,21 @@ Output current source squeezed by the follower
 
 With a 100 um source follower the hv PMOS needed 1.1 V of gate-source voltage at 1 mA, so
 the output sat at vcc - 0.36 V and left its current source barely saturated. The follower
-is now 200 um wide.
+was made 200 um wide.
+
+That was not enough. With the input common mode at 1.55 V, ``capture`` at ss (1.015625 GHz,
+extracted core) left only 0.30 V from vcc to the higher output over the record, and a
+copy of the source with its drain swept at ss showed the knee there: 0.92 mA at 0.30 V
+against 0.98 mA at 0.6 V, with 2 kohm of output resistance. The source's current then
+moved with the signal. The followers now run at 0.5 mA from sources of half the width,
+and are 400 um wide, so |Vgs| falls from 1.06 V to 0.95 V at ss and the source's knee
+moves down to about 0.2 V. The same run then leaves 0.47 V, and THD went from -58.3 dBc
+to -70.2 dBc. At ff THD went from -54.2 dBc to -60.7 dBc (0.50 V left) and at tt to
+-67.6 dBc (0.49 V). The cost is the followers' gate capacitance on the hold nodes, and
+track-mode bandwidth at ss fell from 8.99 GHz to 8.25 GHz. All of these are single
+``signoff sim`` runs on the extracted core with the other blocks on their schematics. A
+200 um follower at 0.5 mA gave 0.40 V and -66.4 dBc in the same ss run, and -59.2 dBc
+at ff.
 
 Operating point stalls with HBT self-heating
 -------------------------------------------
