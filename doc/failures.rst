@@ -345,6 +345,100 @@ rail and its drain at the other then sees the whole supply, so a reduced gate sw
 cannot meet the row, and every switch that blocks the supply would need a second device
 in series as well.
 
+A third attempt added the second device in series. Both gate rails come from one ladder
+in the level shifter. A wide PMOS diode from vcc sets ``vgn``, a wide NMOS diode to vee
+sets ``vgp``, and two long devices between them carry about 0.6 uA at ff, which leaves
+``vgn`` at 3.12 V and ``vgp`` at 0.36 V in power-down at ff. The NMOS lines (``en_hv``,
+``en_hv_b``, ``en_late``, ``en_late_b``, ``release_b``) swing from vee to ``vgn``. The PMOS
+lines (``en_hv_p``, ``en_hv_b_p``, ``en_late_p``, ``en_late_b_p``) swing from ``vgp`` to
+vcc and come from two latches, one in the level shifter and one after the delay chain,
+whose pull-downs reach ``vgp`` through a cascode on ``vgn``. Every switch that blocks the
+supply got a cascode on the rail of its own type. The cascode is on ``vgn`` for the
+precharge share switches, the ``vcf`` preload and the PMOS reference branch (``XMPFC``),
+and on ``vgp`` for the ``pbias`` precharge, the npn base feed (``XMNF``), the switch tail
+pull-ups and the drains of the output followers, whose gates reach vcc - 0.15 V in
+power-down. ``XMREFON`` moved to a PMOS line, because with its source at 1.6 V it needs
+its gate at vcc. Each node between a cascode and an off switch got a tie to its rail.
+
+Three problems turned up in the stress bench on the way. With about 0.5 uA in the
+diodes the rails recovered slowly from the enable edges. At tt ``vgn`` stayed 0.3 to
+0.6 V low and ``vgp`` 0.2 to 0.3 V high while enabled, and the PMOS-line latch in the
+bias cell then took about 17 ns to flip on entering power-down. An NMOS that draws about
+20 uA through both diodes while enabled, and latches with weaker PMOS and smaller
+pull-downs, brought that to about 1.5 ns at tt. Next, the PMOS lines follow the NMOS lines
+through a latch, so at a wake the recharge switches of the precharge capacitors stayed
+closed for about 0.5 ns after the share switches had closed, feeding vcc into
+``npn_base`` and ``mirror_gate``. The stress run at ff stopped at the npn reference
+``xqref`` 47.8 ns into the run. The share switches now close on a line whose rising edge
+is delayed by 2 ns, and with this and the rail fix the run at ff went through. The two
+were not tried apart. Last, a small node beside a PMOS gate at vcc (``pbias_pre_top``)
+was pulled under ``vgp`` by the sag of ``vgn`` through its tie's gate, which put 3.49 V on
+``XMPBIASPREA``. A tie gated from vcc and 20 fF to vcc cured that.
+
+The final netlists gave the figures below, from ``signoff sim`` at one corner each with
+the extracted core, the logic on kit cells in the stress, powerdown and wake decks, and
+the other blocks on their schematics. The committed design's figures are from the
+last full sign-off run and, for stress at ff and tt, from runs made alongside these.
+"No operating point" means that dynamic gmin, true gmin and source stepping and the
+transient operating point all failed.
+
+================  ======  =================================================  ===============
+Bench             Corner  This attempt                                       Before
+================  ======  =================================================  ===============
+stress            ff      ``hv_gate_max`` 3.256 V (met), 8 SOA events        3.546 V, 0
+stress            tt, ss  no operating point                                 3.381 V, 3.22 V
+powerdown         ff      3.57 uA                                            2.50 uA
+powerdown         tt      no operating point                                 1.22 uA
+wake              ff      0.242 mV, ``ready`` at 73.24 ns                    0.055 mV
+wake              ss      no operating point
+startup           ff      0 SOA events, 1.68 uA (10 ns and 10 us ramps)      0.61 uA worst
+startup           ss      0 SOA events, 0.57 and 0.59 uA
+track_ac          ss      no operating point                                 8.99 GHz
+hold_feedthrough  ss      no operating point                                 -59.5 dB
+capture, 1 GHz    tt      no operating point                                 -57.4 dBc
+================  ======  =================================================  ===============
+
+At ff the largest gate voltage, 3.256 V, is on ``xbias.xmdpc`` and ``xbias.xmdnc`` gate
+to drain, the dummy tail cascodes that this attempt did not touch. The largest on a
+switch or gate driver is 3.22 V, on ``xshift.xmpoutbp`` and ``xshift.xmpclrp`` at the
+wake. The eight SOA events are all new: the npn tails ``xqtp`` and ``xqtn`` at the first
+wake (1.601 V), ``Qt_p`` on entering power-down (1.600 V) and five core units at the first
+tail current of the wake in hold (1.600 V).
+
+To see the gate voltages at tt and ss anyway, a copy of the stress deck was run outside
+sign-off with vcc and the reference supply ramped from 0 V in 5 ns, the clocks and inputs
+scaled with vcc, and all else as in the deck. Its power-down state before the first wake
+at 30 ns is therefore not the settled one. It gave ``hv_gate_max`` 2.92 V at tt and
+2.94 V at ss, both on ``xbias.xmrefon`` gate to source at the wake. It counted 2 SOA
+events at tt (``Qt_p`` and ``Qt_n`` at 1.601 V on entering power-down, where the
+committed design has its 2 on ``Qhc``) and 6 at ss (``Qhc_p`` at 1.612 V at the first
+wake, both ``Qt`` on entering power-down, both npn tails at the second wake and
+``Qhc_n`` at 1.734 V at its first tail current).
+
+The operating point is what failed, as in both earlier attempts. The trials below were
+made on earlier states of these netlists, with ngspice on copies of the run decks. In
+the track_ac deck at ss, ``vgn`` from an ideal source 0.635 V below vcc gave the
+operating point in 1.3 s, while ``vgn`` from the diode failed, also with 10 kohm from
+vcc to ``vgn`` and with the ideal source behind 1 kohm. An ideal supply for every
+consumer of ``vgn`` inside the level shifter cleared it, while an ideal supply for the
+latch and its buffers alone, or for the cascodes of the PMOS-line latch alone, did not.
+In the stress deck at tt, an ideal ``vgn`` 0.51 V below vcc gave the operating point in
+3 s, while 20 uA drawn through the diodes at all times, or an ideal rail for the cascode
+gates alone, did not. Which corners converged also changed with small resizing (the
+stress deck at tt found its operating point before the PMOS-line latches were resized,
+and not after). The stall therefore follows a rail that is an unknown of the solution,
+not one device, and the solution path is marginal. Reaching the operating point from a
+supply ramp would mean changing the stress, powerdown and wake decks and moving every
+window of the enabled decks, and the AC decks have no such route. That was not done
+here.
+
+The attempt cost 3.57 uA of power-down current at ff against 2.50 uA, about 8.6 pF of
+rail and node capacitance (some 5800 um2 of cmim), two 200 um cascodes in the output
+buffer and wider preload and wake-sink switches, and the stress run at ff took 283 s of
+analysis time against 243 s. It was not kept, because the row cannot be shown at tt and
+ss and the SOA count rose at ff. The netlists stay as they were, and the row stays open
+with three attempts recorded.
+
 Input cascodes over 2.2 V during a fast supply ramp
 --------------------------------------------------
 
