@@ -30,7 +30,7 @@ the output sat at vcc - 0.36 V and left its current source barely saturated. The
 is now 200 um wide.
 
 Operating point stalls with HBT self-heating
--------------------------------------------
+--------------------------------------------
 
 The whole circuit found no operating point at any corner: the first Newton steps handed
 the kit's thermal nodes a NaN power, and gmin and source stepping both failed. The decks
@@ -440,7 +440,7 @@ ss and the SOA count rose at ff. The netlists stay as they were, and the row sta
 with three attempts recorded.
 
 Input cascodes over 2.2 V during a fast supply ramp
---------------------------------------------------
+---------------------------------------------------
 
 The startup bench ramps vcc from 0 V with ``en`` low. With a 10 ns ramp at ff the input
 cascodes reached 2.28 to 2.31 V Vce, because ``vcasn`` lagged the ramp on its 0.6 pF
