@@ -79,6 +79,14 @@ XRTP tail_p_emitter vee vee rppd w=20u l=1.7u ; 26 ohm, 77 mV at 3 mA
 XQTN tail_n npn_base tail_n_emitter vee npn13G2 Nx=4 ; 17 fF at the collector
 XRTN tail_n_emitter vee vee rppd w=20u l=1.7u ; 26 ohm, 77 mV at 3 mA
 
+* hold node sinks in power-down
+* With the tails off, only junction leakage loaded the followers' emitters, so the
+* hold nodes sat where the followers met ngspice's gmin across Qt, some 2 pA, and the
+* power-down operating point failed cold at 3.465 V. A keeper copy under each wake
+* sink's upper switch, which conducts only while en_late is low, now sinks nA.
+XMKHP tail_hp_mid keep_low2 vee vee sg13_hv_nmos w=0.9u l=2u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u ; 1:1 with XMKN3
+XMKHN tail_hn_mid keep_low2 vee vee sg13_hv_nmos w=0.9u l=2u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u ; 1:1 with XMKN3
+
 * dummy follower tails
 XMDPC tail_dp cascode_gate tail_dp_mid vee sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 4 units, 400 uA
 XMDP tail_dp_mid mirror_gate vee vee sg13_hv_nmos w=40u l=0.5u ng=4 as=10.6p ad=7.6p ps=62.12u pd=41.52u ; 4 units, 400 uA
