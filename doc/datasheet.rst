@@ -100,8 +100,8 @@ testbenches.
 
 Sign-off runs every row at three corners: tt (3.3 V, 27 C), ss (3.135 V, -20 C, slow
 devices and passives) and ff (3.465 V, 105 C, fast devices and passives). The corner
-crossings (slow and cold, fast and hot at low supply, passives against devices, input
-common mode at 1.45 V and 1.55 V) run outside sign-off with ``make crossings`` and are
+crossings (slow and cold, fast and hot at low supply, cold at high supply, passives
+against devices, input common mode at 1.45 V and 1.55 V) run outside sign-off with ``make crossings`` and are
 recorded in ``runs/crossings.txt``.
 
 Sampling
@@ -253,9 +253,11 @@ figures are in the results table, and the causes below were seen in |tha_run|.
   drives were tried and not kept, because one left the enabled decks and the other the
   power-down deck without an operating point (design failures document, hv MOS gates over
   the process rating).
-- Corner crossings. Three crossing runs stopped in ngspice with "timestep too small"
-  before giving a figure (stress at ff with 1.45 V and 1.55 V common mode, wake at ff
-  with the wcs passives), and the SOA count misses there as it does at the corners.
+- Corner crossings. In the last crossings record three runs stopped in ngspice with
+  "timestep too small" before giving a figure (stress at ff with 1.45 V and 1.55 V common
+  mode, wake at ff with the wcs passives), and the SOA count misses there as it does at
+  the corners. Run again one at a time on the present design, the three end with figures,
+  and the SOA count misses at the cold corners at high supply as well (2 events each).
 
 Two stretch rows are missed. They are printed and gate nothing:
 

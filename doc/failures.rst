@@ -358,15 +358,96 @@ of it on vcc, ``Qhc`` reached 1.63 V at the end of the 10 ns ramp at ss, and wit
 followers on the tail nodes rose with the keeper and took the parked hold switch to
 1.08 V reverse Vbe in the 10 us ramp at tt.
 
-Transient stops at the npn reference at two crossings
------------------------------------------------------
+Power-down operating point lost cold at high supply
+---------------------------------------------------
 
-In the crossings record, stress at ff with 1.45 V and 1.55 V input common mode and wake
-at ff with the wcs passives stop 45 to 47 ns into the run with ngspice's "timestep too
-small" at the npn reference ``xqref``, while the same benches finish at the locked ff
-corner. The stress deck already runs with the smaller abstol that cleared the same
-stall at ff, and still stops there. The cause is not found yet, so these cases have no figure, and the pending
-list names them.
+At ss with vcc raised to 3.465 V (``signoff sim signoff/tha.toml wake --corner ss --at
+vdd=3.465``, and the crossing corner ``ss_cold_high``) the wake and stress decks found no
+operating point. Dynamic gmin, true gmin and source stepping all failed, and ngspice
+stopped at the initial time point with "timestep too small" and "trouble with
+xdut.xbias.xqref". The diagnosis used the wake deck's own netlist at ss with ``en``
+held low by a source and the operating point alone. That power-down state failed the
+same way from about 3.45 V up, and converged at 3.42 V and below.
+
+The npn reference was not the cause. ngspice names the first HBT in its device list that
+fails its current check, and moving ``XQREF`` below ``XQTN`` in the netlist moved the
+blame to ``XQTP``. The operating point still failed with ``npn_base`` held at 0 V by a
+source, and with self-heating off in every HBT. It converged with the core or the input
+buffer left out, and with 100 Gohm from each hold node to vee. In power-down nothing
+loads the followers' emitters but junction leakage. At 3.42 V each follower carried
+1.65 pA and each ``Qt`` collector 1.74 pA, which is ngspice's gmin of 1e-12 S across
+``Qt``'s 1.74 V of reverse Vcb, so the simulator's own conductance set the hold nodes.
+A DC sweep of vcc from a converged point showed a smooth solution, yet Newton fell back
+to gmin stepping at several steps and failed between 3.446 V and 3.47 V, depending on
+where the sweep began.
+
+Each wake sink now has a keeper copy (``XMKHP``, ``XMKHN``, 1:1 with ``XMKN3``) under its
+upper switch ``XMHPT``, which conducts only while ``en_late`` is low. In power-down the
+hold nodes then sink the keeper's current, 0.12 nA a follower at ss and 3.465 V, and sit
+0.51 V below ``b``. In operation the upper switch is off and the copy sees no voltage.
+The power-down operating point at ss and 3.465 V then converges through dynamic gmin
+stepping. The change does not touch the npn reference.
+
+The runs below are on the extracted core, with ``signoff sim`` at one corner each. The
+crossing corners ``ss_cold_high`` and ``tt_cold_high`` are -20 C with vcc at 3.465 V and
+``vdd_logic`` at 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - wake, ss at 3.465 V (``signoff/tha.toml``)
+     - no operating point
+     - 0.046 mV, ready after 73.55 ns
+   * - wake, ``ss_cold_high``
+     - no operating point
+     - 0.011 mV, ready after 73.33 ns
+   * - wake, ``tt_cold_high``
+     - 0.0083 mV
+     - 0.0084 mV
+   * - wake, ``ff_wcs``
+     - 0.0310 mV
+     - 0.0309 mV
+   * - stress, ss at 3.465 V (``signoff/tha.toml``)
+     - no operating point (not run, same power-down state as wake)
+     - 2 SOA events, hv gate 3.566 V
+   * - stress, ``ss_cold_high``, vcm 1.5, 1.45 and 1.55 V
+     - no operating point (not run, same power-down state as wake)
+     - 2 SOA events each, hv gate 3.566 V
+   * - stress, ``tt_cold_high``, vcm 1.5, 1.45 and 1.55 V
+     - not run
+     - 2 SOA events each, hv gate 3.555 V
+   * - stress, ff at vcm 1.45 V
+     - 0 SOA events, hv gate 3.546 V
+     - 0 SOA events, hv gate 3.546 V
+   * - stress, ff at vcm 1.55 V
+     - 0 SOA events, hv gate 3.546 V
+     - 0 SOA events, hv gate 3.546 V
+   * - powerdown, ``ss_cold_high`` and ``tt_cold_high``
+     - not run
+     - 1.290 uA and 1.323 uA
+   * - powerdown, ff (``signoff/tha.toml``)
+     - 2.495 uA
+     - 2.863 uA
+
+The SOA events at ss and tt with 3.465 V are on the two hold cascodes, as at the locked
+corners, but cold at 3.465 V they are longer. At ss and 3.135 V both cascodes pass 1.6 V
+for about 3 ns after entering power-down (1.76 V peak, the same before and after this
+change). At ss and 3.465 V they stay over it through the whole 37 ns power-down (1.86 V
+peak), and ``Qhc_p`` also passes it at every hold edge after the wake, 1.72 V at the
+first and 1.64 V through the overdrive. At ``tt_cold_high`` the power-down episode lasts
+4 ns (1.77 V). The hv gate figure there is ``XMBASEDNLATE`` gate to source, the whole
+supply plus its overshoot. At the locked corners nothing moved: stress at tt gives 2 SOA
+events and 3.381 V, and at ss 2 events and 3.224 V, before and after. Power-down current
+at ff rises by 0.37 uA through the two keeper copies.
+
+The crossings record held three other stops, 45 to 47 ns into stress at ff with 1.45 V
+and 1.55 V common mode and into wake at ``ff_wcs``, also reported at ``xqref``. Run again
+on this tree before the change, all three ended with figures (the table's "Before"
+column), so they were not traced further. The record predates the logic on transistors
+in these decks and their 10 ps largest step.
 
 Wake sequencer missed a clear held from power-up
 ------------------------------------------------
@@ -393,3 +474,97 @@ and the wake-up error moved from 2.9 uV to 3.4 uV. The stress deck steps at most
 too, a hundred points a period of its 1 GHz overdrive. At tt it then took 333 s against
 606 s and found the same two SOA events on the same devices at the same instants, with
 the same largest hv gate voltage to 0.1 mV (3.3807 V).
+
+Input-pair tails near saturation when cold
+------------------------------------------
+
+The operating-point table marks the npn tails ``XQTP`` and ``XQTN`` as saturating at ss,
+with 0.504 V of Vce and the base-collector junction 0.41 V forward (``make optable``,
+schematic), against 0.56 V and 0.31 V at tt. During the 1 Vppd overdrive of the stress
+bench at tt they fall to 0.336 V. Their collectors sit a Vbe of the input pair below the
+input, and their bases a Vbe of ``XQREF`` plus the 0.12 V across ``XRREF`` above vee, and
+both Vbe grow when cold. More headroom would mean less degeneration in the tails and the
+reference, and the tails' noise already dominates the noise stretch row.
+
+The tail bench (``benches/tail.sp``, run with ``signoff sim benches/tail.toml tail`` at
+ss and tt, outside sign-off) holds one tail with a copy of its reference at set collector
+voltages.
+It feeds the reference 300 uA from an ideal source and senses the collector through a
+noiseless 1 ohm resistor, and writes ``tail.txt`` in its run folder. Its figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Vce, V
+     - Vbc, V
+     - Ic, mA
+     - dIc/dVce, mS
+     - Collector C at 1 GHz, fF
+     - Noise at 1 GHz, pA/rtHz
+     - Noise, 1 MHz to 20 GHz, uA
+   * - ss
+     - 0.25
+     - 0.67
+     - 3.031
+     - 0.260
+     - 25.1
+     - 28.27
+     - 3.502
+   * - ss
+     - 0.30
+     - 0.62
+     - 3.041
+     - 0.176
+     - 24.4
+     - 28.40
+     - 3.516
+   * - ss
+     - 0.50
+     - 0.42
+     - 3.074
+     - 0.165
+     - 21.9
+     - 28.47
+     - 3.522
+   * - ss
+     - 1.00
+     - -0.08
+     - 3.157
+     - 0.173
+     - 19.7
+     - 28.55
+     - 3.528
+   * - tt
+     - 0.33
+     - 0.53
+     - 2.978
+     - 0.185
+     - 25.0
+     - 32.13
+     - 3.804
+   * - tt
+     - 0.56
+     - 0.31
+     - 3.019
+     - 0.182
+     - 22.0
+     - 32.23
+     - 3.812
+   * - tt
+     - 1.00
+     - -0.13
+     - 3.101
+     - 0.191
+     - 20.1
+     - 32.35
+     - 3.823
+
+At the ss working point the tail carries 3.074 mA, 2.5 % above its nominal 3 mA. It is
+2.6 % below its value at 1.0 V, but that is the same output conductance of 0.16 to 0.17
+mS that the tail shows in forward operation (Early effect and self-heating in the kit's
+model), not a loss to saturation. The conductance starts to rise only below about 0.3 V
+(0.26 mS at 0.25 V). The collector noise current at 0.50 V is within 0.3 % of the
+forward-active value at 1.0 V, and the collector capacitance is 2.2 fF higher. At tt the
+0.336 V of the overdrive gives the same picture. The tails are therefore left as drawn.
+The optable note is a fixed threshold of 0.4 V forward Vbc and still marks them at ss.
