@@ -441,7 +441,10 @@ first and 1.64 V through the overdrive. At ``tt_cold_high`` the power-down episo
 4 ns (1.77 V). The hv gate figure there is ``XMBASEDNLATE`` gate to source, the whole
 supply plus its overshoot. At the locked corners nothing moved: stress at tt gives 2 SOA
 events and 3.381 V, and at ss 2 events and 3.224 V, before and after. Power-down current
-at ff rises by 0.37 uA through the two keeper copies.
+at ff rises by 0.37 uA through the two keeper copies, and the startup bench at ff still
+finds no SOA event, with 0.86 uA at worst against 0.61 uA in the last sign-off run. With ``en`` high the copies are cut
+off, and track_ac at ss (8.995 GHz, 0.200 dB peaking) and noise at tt (487.91 uV) give
+the figures of the last sign-off run.
 
 The crossings record held three other stops, 45 to 47 ns into stress at ff with 1.45 V
 and 1.55 V common mode and into wake at ``ff_wcs``, also reported at ``xqref``. Run again
