@@ -369,24 +369,24 @@ xdut.xbias.xqref". The diagnosis used the wake deck's own netlist at ss with ``e
 held low by a source and the operating point alone. That power-down state failed the
 same way from about 3.45 V up, and converged at 3.42 V and below.
 
-The npn reference was not the cause. ngspice names the first HBT in its device list that
-fails its current check, and moving ``XQREF`` below ``XQTN`` in the netlist moved the
-blame to ``XQTP``. The operating point still failed with ``npn_base`` held at 0 V by a
-source, and with self-heating off in every HBT. It converged with the core or the input
-buffer left out, and with 100 Gohm from each hold node to vee. In power-down nothing
-loads the followers' emitters but junction leakage. At 3.42 V each follower carried
-1.65 pA and each ``Qt`` collector 1.74 pA, which is ngspice's gmin of 1e-12 S across
-``Qt``'s 1.74 V of reverse Vcb, so the simulator's own conductance set the hold nodes.
-A DC sweep of vcc from a converged point showed a smooth solution, yet Newton fell back
-to gmin stepping at several steps and failed between 3.446 V and 3.47 V, depending on
-where the sweep began.
+The npn reference was not the cause. ngspice names the first HBT in its device list
+whose current check fails, so once the whole iteration has gone astray the name follows
+the netlist order. Moving ``XQREF`` below ``XQTN`` moved the blame to ``XQTP``. The
+operating point still failed with ``npn_base`` held at 0 V by a source, and with
+self-heating off in every HBT. It converged with the core or the input buffer left out,
+and with 100 Gohm from each hold node to vee. In power-down nothing loads the followers'
+emitters but junction leakage. At 3.42 V each follower carried 1.65 pA and each ``Qt``
+collector 1.74 pA, which is ngspice's gmin of 1e-12 S across ``Qt``'s 1.74 V of reverse
+Vcb, so the simulator's own conductance set the hold nodes. A DC sweep of vcc from a
+converged point showed a smooth solution, yet Newton fell back to gmin stepping at
+several steps and failed between 3.446 V and 3.47 V, depending on where the sweep began.
 
-Each wake sink now has a keeper copy (``XMKHP``, ``XMKHN``, 1:1 with ``XMKN3``) under its
-upper switch ``XMHPT``, which conducts only while ``en_late`` is low. In power-down the
-hold nodes then sink the keeper's current, 0.12 nA a follower at ss and 3.465 V, and sit
-0.51 V below ``b``. In operation the upper switch is off and the copy sees no voltage.
-The power-down operating point at ss and 3.465 V then converges through dynamic gmin
-stepping. The change does not touch the npn reference.
+Each wake sink now has a keeper copy (``XMKHP``, ``XMKHN``, 1:1 with ``XMKN3``) under
+its upper switch (``XMHPT``, ``XMHNT``), which conducts only while ``en_late`` is low.
+In power-down the hold nodes then sink the keeper's current, 0.12 nA a follower at ss
+and 3.465 V, and sit 0.51 V below ``b``. In operation the upper switch is off and the
+copy sees no voltage. The power-down operating point at ss and 3.465 V then converges
+through dynamic gmin stepping. The change does not touch the npn reference.
 
 The runs below are on the extracted core, with ``signoff sim`` at one corner each. The
 crossing corners ``ss_cold_high`` and ``tt_cold_high`` are -20 C with vcc at 3.465 V and
