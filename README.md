@@ -71,7 +71,7 @@ Four faults are planted, each a patch applied to a copy: the base line strapped 
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It is the track-mode `.noise` at the hold nodes integrated to 20 GHz and scaled to the output, plus kT/C of the hold-node capacitance measured in the same run (1.04 pF a side at ff), plus the output buffer's own noise in hold. Feedthrough is referred to the track-mode output at the same frequency, so the buffer's roll-off at 1 GHz (a track gain of 0.42 from the pins) does not flatter it.
 
-The corner crossings (slow and cold, fast and hot at low supply, cold at high supply, passives against transistors, input common mode at 1.45 V and 1.55 V, and the worst THD mismatch seed at ff) are run by `make crossings` outside CI and recorded in `runs/crossings.txt`. In its last record, which predates the cold corners at high supply, every bandwidth, feedthrough, power-down and wake-up figure that ran is met, the SOA count misses there too (2 to 4 events), and three runs stopped in ngspice without a figure. Run again one at a time on the present design, those three end with figures, and so do the wake and stress benches at the two cold corners at high supply, which had no operating point before the hold nodes got their power-down sinks (design failures, Power-down operating point lost cold at high supply).
+The corner crossings (slow and cold, fast and hot at low supply, cold at high supply, passives against transistors, input common mode at 1.45 V and 1.55 V, and the worst THD mismatch seed at ff) are run by `make crossings` outside CI and recorded in `runs/crossings.txt`. In its last record, which predates the cold corners at high supply, every bandwidth, feedthrough, power-down and wake-up figure that ran is met, the SOA count misses there too (2 to 4 events), and three runs stopped in ngspice without a figure. Run again one at a time on the present design, those three end with figures, and so do the wake and stress benches at the two cold corners at high supply. At the slow one the power-down state had no operating point until the hold nodes got their power-down sinks (design failures, Power-down operating point lost cold at high supply).
 
 ## Using it
 
