@@ -11,6 +11,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 DEVICES = {
     "npn13G2_x4": ("npn13G2", {"Nx": 4}),
     "npn13G2_x3": ("npn13G2", {"Nx": 3}),
+    "npn13G2v_x4": ("npn13G2V", {"Nx": 4, "le": "2.5u"}),
     "cmim_18p2": ("cmim", {"w": "18.2u", "l": "18.2u"}),
 }
 

@@ -1,4 +1,4 @@
-# tha_core: sampling core drawn from the kit's npn13G2 and cmim cells
+# tha_core: sampling core drawn from the kit's npn13G2, npn13G2V and cmim cells
 #
 # The p half is drawn left of x = 0 and the n half is its mirror image. Geometry
 # of a half is given in "r", the distance from the column centre towards x = 0,
@@ -25,6 +25,17 @@ set c_hi 1.46
 set b_lo -1.26
 set b_hi -1.02
 
+# npn13G2V cell of the hold cascode (Nx = 4, le = 2.5 um): centre offset from the
+# cell origin, half lengths of the collector and base bars, bar heights from the centre
+set v_centre_x 7.38
+set v_centre_y 4.35
+set v_c_half 4.68
+set v_b_half 4.035
+set v_c_lo 2.25
+set v_c_hi 2.9
+set v_b_lo -2.9
+set v_b_hi -2.25
+
 # tracks of a half over its column, as r ranges
 set track(vee) {-10.4 -9.1}
 set track(vcf) {-8.0 -6.5}
@@ -41,10 +52,10 @@ array set net {
 }
 
 # rows, top to bottom: follower and dummy alternate so both centroids sit on row 3,
-# then the switch pair and the hold switch's cascode
+# then the switch pair, with the hold switch's cascode drawn below them
 set rows {
     {dummy x3} {follower x4} {dummy x3} {follower x4} {dummy x3}
-    {track x4} {hold x4} {cascode x4}
+    {track x4} {hold x4}
 }
 
 proc num {value} { return [format %.3f $value] }
@@ -106,7 +117,7 @@ proc tap {side y r_bar r_track y_lo y_hi} {
 
 # devices
 gds readonly true
-foreach cell {npn13G2_x4 npn13G2_x3 cmim_18p2} {
+foreach cell {npn13G2_x4 npn13G2_x3 npn13G2v_x4 cmim_18p2} {
     gds read $build/$cell.gds
 }
 load tha_core
@@ -127,6 +138,13 @@ foreach side {-1 1} {
         }
     }
 }
+
+# The cascode's cell is 8.7 um tall, so its row sits 8.07 um below the hold switch
+# to keep the 0.39 um between guard rings that the other rows have.
+set y_cascode [expr {[lindex $row_y end] - 8.07}]
+set v_y [num [expr {$y_cascode - $v_centre_y}]]
+getcell npn13G2v_x4 child 0 0 parent [num [expr {[xat -1 0] - $v_centre_x}]] $v_y
+getcell npn13G2v_x4 h child 0 0 parent [num [expr {[xat 1 0] + $v_centre_x}]] $v_y
 
 # follower and dummy rows
 foreach side {-1 1} {
@@ -153,7 +171,6 @@ foreach side {-1 1} {
 # switch rows
 set y_track [lindex $row_y 5]
 set y_hold [lindex $row_y 6]
-set y_cascode [lindex $row_y 7]
 set c_mid [expr {($c_lo + $c_hi) / 2.0}]
 set b_mid [expr {($b_lo + $b_hi) / 2.0}]
 foreach side {-1 1} {
@@ -166,13 +183,14 @@ foreach side {-1 1} {
     via 2 3 [xat $side -2.1] $y_hold
 
     # cascode: collector outwards to b, emitter on hc
-    tap $side $y_cascode -$bar(x4) -5.0 [expr {$y_cascode + $c_lo}] [expr {$y_cascode + $c_hi}]
+    tap $side $y_cascode -$v_c_half -5.0 [expr {$y_cascode + $v_c_lo}] [expr {$y_cascode + $v_c_hi}]
     via 2 3 [xat $side 2.3] $y_cascode
 
     # bases run in on metal 1 and meet their mirror at x = 0
-    foreach y [list $y_track $y_hold $y_cascode] {
+    foreach y [list $y_track $y_hold] {
         hrect $side m1 $bar(x4) [expr {$y + $b_lo}] $column [expr {$y + $b_hi}]
     }
+    hrect $side m1 $v_b_half [expr {$y_cascode + $v_b_lo}] $column [expr {$y_cascode + $v_b_hi}]
 }
 
 # clock and cascode bias pins
@@ -208,12 +226,12 @@ rect m4 -3.4 [expr {$y_cross - 0.4}] -2.6 $bottom
 
 # substrate ties along both outer edges, tied to vee on metal 3
 set y_tie_top 3.0
-set y_tie_bottom [expr {[lindex $row_y end] - 3.0}]
+set y_tie_bottom [expr {$y_cascode - 3.0}]
 foreach side {-1 1} {
     hrect $side ptap -10.2 [expr {$y_tie_bottom - 0.2}] -9.3 [expr {$y_tie_top + 0.2}]
     hrect $side ptapc -10.0 $y_tie_bottom -9.5 $y_tie_top
     hrect $side m1 -10.1 $y_tie_bottom -9.4 $y_tie_top
-    foreach y $row_y {
+    foreach y [concat $row_y $y_cascode] {
         via 1 3 [xat $side -9.75] [expr {$y + 2.5}]
     }
     trunk $side vee $bottom [expr {$array_bottom + 1.5}]
@@ -279,7 +297,7 @@ tag d_n m3 3.0 [expr {$bottom + 0.5}]
 tag d_p m4 -3.0 [expr {$bottom + 0.5}]
 tag clkp m2 -1.0 [expr {$bottom + 0.5}]
 tag clkn m2 1.0 [expr {$bottom + 0.5}]
-tag vhc m1 0.0 [expr {$y_cascode + $b_mid}]
+tag vhc m1 0.0 [expr {$y_cascode + ($v_b_lo + $v_b_hi) / 2.0}]
 tag vcf m2 0.0 $y_vcf
 tag vee m3 [xat -1 -9.75] [expr {$bottom + 0.5}]
 

@@ -9,7 +9,8 @@ XQf_n2 vcf b_n h_n vee npn13G2 Nx=4
 
 * dummies, driven from the opposite side
 * 9 units against the follower's 8: the dummy sits reverse biased in hold, with
-* about 11 % less junction capacitance than the follower
+* 10 to 12 % less base-emitter capacitance per emitter than the off follower (the kit
+* model's cbe at the hold operating point, 0 V input, tt, ss and ff)
 XQd_p1 vcf d_n h_p vee npn13G2 Nx=3
 XQd_p2 vcf d_n h_p vee npn13G2 Nx=3
 XQd_p3 vcf d_n h_p vee npn13G2 Nx=3
@@ -22,12 +23,17 @@ XQd_n3 vcf d_p h_n vee npn13G2 Nx=3
 * point for a static track clock at ff. Their heating lowers the pedestal by 0.3 mV
 * at tt and moves feedthrough and THD by 0.1 dB or less. The extracted core carries
 * no selft, so every run on the drawn core has it on.
+* The cascodes are npn13G2v, rated 2.2 V Vce, because on entering power-down b
+* reaches vcc within 2 ns while hc lags, which took an npn13G2 past its 1.6 V.
+* At le = 2.5 um they cost 0.6 GHz of track bandwidth, against 0.9 GHz at 5 um.
+* Nx = 4 keeps them out of quasi-saturation in hold (beta near 600), where Nx = 2
+* fell to a beta of 116.
 XQt_p h_p clkp tail_sp vee npn13G2 Nx=4 selft=0  ; 4.5 mA
 XQh_p hc_p clkn tail_sp vee npn13G2 Nx=4 selft=0
-XQhc_p b_p vhc hc_p vee npn13G2 Nx=4          ; keeps Qh under 1.6 V when cold
+XQhc_p b_p vhc hc_p vee npn13G2v Nx=4 le=2.5u ; keeps Qh under 1.6 V when cold
 XQt_n h_n clkp tail_sn vee npn13G2 Nx=4 selft=0
 XQh_n hc_n clkn tail_sn vee npn13G2 Nx=4 selft=0
-XQhc_n b_n vhc hc_n vee npn13G2 Nx=4
+XQhc_n b_n vhc hc_n vee npn13G2v Nx=4 le=2.5u
 
 * hold capacitors, 1 pF a side in two units
 XCh_p1 h_p vee cap_cmim w=18.2u l=18.2u
