@@ -211,7 +211,133 @@ while ``hc`` sits at its working level (near vcc - 1.8 V) and can rise only thro
 by ``Qh``, so its power-down level must stay above vcc - 1.6 V (for ``Qhc`` with ``b`` at
 vcc) and yet wake near its working level (for the first hold edge, about vcc - 1.5 V at
 ss). A fast pull-up of ``vhc`` that stops inside that window needs a reference that the
-power-down keeper, at nA, cannot give. This is open.
+power-down keeper, at nA, cannot give. No change to the bias closed it, and the next
+entry closes it with a cascode rated for the voltage.
+
+Hold cascodes over 1.6 V on npn13G2
+-----------------------------------
+
+Every event of the previous entry was on ``Qhc``, an npn13G2 of Nx = 4, whose model card
+flags Vce over 1.6 V. A cascode only has to block the drop from ``b`` to ``hc``, so it
+can be the high-voltage device. ``Qhc`` is now an npn13G2v, whose card allows 2.2 V
+(the SG13G2 Process Specification, section 3, gives its BVceo as 2.2 V minimum), and
+the drawn core takes it from the kit's npn13G2V PCell.
+
+The size is a trade. A large device puts more collector-substrate and base-collector
+capacitance on ``b`` and costs track bandwidth, and a small one carrying the 4.5 mA of
+the hold phase falls into quasi-saturation. A first trial with Nx = 4 and le = 5 um
+cleared the SOA count on the extracted core, but took the bandwidth at tt from
+10.10 GHz to 9.22 GHz and THD from -57.42 dBc to -57.18 dBc. We then swept the size on
+the schematic with ``track_ac`` at tt (``signoff sim ... --schematic``) and read each
+cascode's hold-mode operating point from an ``.op`` of the same circuit with the clock
+held in hold (tt, 0 V input):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode
+     - Bandwidth at tt, schematic
+     - Beta in hold
+     - Inner Vbc in hold
+   * - npn13G2, Nx = 4 (before)
+     - 10.69 GHz
+     - 584
+     - -0.07 V
+   * - npn13G2v, Nx = 4, le = 5 um
+     - 9.71 GHz
+     - 627
+     - 0.22 V
+   * - npn13G2v, Nx = 4, le = 3.5 um
+     - 10.03 GHz
+     - 629
+     - 0.38 V
+   * - npn13G2v, Nx = 3, le = 5 um
+     - 10.00 GHz
+     - 609
+     - 0.35 V
+   * - npn13G2v, Nx = 4, le = 2.5 um (kept)
+     - 10.27 GHz
+     - 620
+     - 0.59 V
+   * - npn13G2v, Nx = 2, le = 5 um
+     - 10.31 GHz
+     - 571
+     - 0.64 V
+   * - npn13G2v, Nx = 3, le = 2.5 um
+     - 10.47 GHz
+     - 428
+     - 0.76 V
+   * - npn13G2v, Nx = 2, le = 2.5 um
+     - 10.67 GHz
+     - 116
+     - 0.84 V
+
+Nx = 2 with le = 2.5 um was drawn and run first, because it costs no bandwidth on the
+schematic. On the extracted core it gave no SOA event at tt, ss or ff, 10.00 GHz at tt
+and 8.90 GHz at ss, -59.74 dB of feedthrough at ss and -57.27 dBc THD at tt. Its
+operating point then showed it deep in quasi-saturation in hold, with a beta of 116 and
+0.39 pF of base-collector diffusion capacitance, and its base current pulled ``vhc``
+0.14 V down, which took ``Qh`` further into saturation too. We kept Nx = 4 with
+le = 2.5 um instead, whose beta in hold is 566 at ss, 620 at tt and 687 at ff, with 4 to
+7 fF of base-collector capacitance.
+
+Results with the kept cascode, on the extracted core with the other blocks on their
+schematics (``signoff sim signoff/tha.toml BENCH --corner CORNER --samples 0 -j 1``,
+``capture`` with ``--at fin=1.015625e9``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Before, from the last sign-off run
+   * - SOA events (``stress``)
+     - 0
+     - 0
+     - 0
+     - 2, 2, 0
+   * - ``Qhc`` largest Vce between its terminals (``stress``)
+     - 1.65 V
+     - 1.76 V
+     - 1.51 V
+     - about 1.67 V at tt and ss
+   * - ``Qh`` largest Vce between its terminals (``stress``)
+     - 1.31 V
+     - 1.40 V
+     - 1.38 V
+     - not read
+   * - Largest hv gate voltage (``stress``)
+     - 3.3807 V
+     - 3.2236 V
+     - 3.5459 V
+     - 3.3807, 3.22, 3.5461 V
+   * - Bandwidth (``track_ac``)
+     - 9.53 GHz
+     - 8.47 GHz
+     - 10.19 GHz
+     - 10.10, 8.99, 10.8 GHz
+   * - Hold feedthrough (``hold_feedthrough``)
+     - -59.75 dB
+     - -59.46 dB
+     - -59.65 dB
+     - -59.79, -59.49, -59.7 dB
+   * - THD at 1.015625 GHz (``capture``)
+     - -57.26 dBc
+     - -58.19 dBc
+     - -54.22 dBc
+     - -57.42, -58.1, -54.20 dBc
+
+The feedthrough at tt and ff comes from ``signoff run signoff/tha_core.toml``, which
+passed on this layout with DRC and LVS clean and its planted fault caught. The Vce
+figures are read from the node voltages of the stress runs, so they include the drop
+across each device's series resistances, which ngspice's own check leaves out. At tt
+and ss ``Qhc`` peaks 4 to 5 ns after the second power-down begins, and ``Qh`` at the
+first tail current or the first hold edge after the running-clock wake. The bandwidth
+falls by 0.5 to 0.6 GHz, more than on the schematic, because the extracted wiring on
+``b`` grows from 8.9 fF to 13.1 fF a side. Most of the growth is between the collector
+and base fingers inside the npn13G2V cell (2.8 fF from ``b`` to ``vhc``).
 
 Pedestal spread in the mismatch samples
 ---------------------------------------

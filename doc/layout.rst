@@ -7,8 +7,8 @@ Drawn sampling core
 The sampling core ``tha_core`` is the only drawn block. It holds the followers, the
 dummies, both switch pairs with the hold switches' cascodes, and the four cmim units of
 the hold capacitors. Every device is the kit's own: ``layout/devices.py`` writes each
-PCell it needs (npn13G2 with Nx = 4 and Nx = 3, cmim of 18.2 um by 18.2 um) into its own
-GDS cell, one PCell per run, and ``layout/tha_core.tcl`` reads those cells into Magic
+PCell it needs (npn13G2 with Nx = 4 and Nx = 3, npn13G2V with Nx = 4 and le = 2.5 um,
+cmim of 18.2 um by 18.2 um) into its own GDS cell, one PCell per run, and ``layout/tha_core.tcl`` reads those cells into Magic
 read-only, places them, draws the wiring and the pins, and writes
 ``build/layout/tha_core.gds`` once Magic's own rules pass. ``make layout`` does both, and
 ``make picture`` redraws the picture above. The cell is 49.2 um by 117.5 um (5781 um2).
@@ -17,12 +17,14 @@ Floorplan
 ---------
 
 The p half lies left of the centre line and the n half is its exact mirror image. Each
-half is one column of eight HBTs at a 7.5 um pitch, 14 um from the centre line. From the
-top, the column holds dummy, follower, dummy, follower, dummy, so the three dummy units
-and the two follower units of a side share their centroid on the third row, and every
-follower has a dummy above and below it. Below them come the track switch ``Qt``, the
-hold switch ``Qh`` and its cascode ``Qhc``. The hold capacitors sit above both columns
-as a cross quad, with the p units at upper left and lower right.
+half is one column of eight HBTs, 14 um from the centre line. From the top, the column
+holds dummy, follower, dummy, follower, dummy, so the three dummy units and the two
+follower units of a side share their centroid on the third row, and every follower has a
+dummy above and below it. Below them come the track switch ``Qt`` and the hold switch
+``Qh``, seven npn13G2 rows at a 7.5 um pitch. The hold switch's cascode ``Qhc`` is an
+npn13G2V, whose cell is 8.7 um tall with its emitters running vertically, so its row sits
+8.07 um below ``Qh`` to keep the same 0.39 um between guard rings. The hold capacitors
+sit above both columns as a cross quad, with the p units at upper left and lower right.
 
 Wiring
 ------
@@ -80,6 +82,12 @@ lower unit. The two straps never cross, are equal in length, and each passes ove
 unit of the other side. The bottom plates join into one Metal5 sheet on ``vee`` that
 shields the plates from the wiring below.
 
+The npn13G2V cell of ``Qhc`` has its collector bar at the top, its emitters on one
+Metal2 plate in the middle and its base bar at the bottom. The collector bar runs out
+on Metal1 to the ``b`` track, the emitter plate meets the ``hc`` track through a via, and
+the base bar runs in on Metal1 to meet its mirror at the centre line, where ``vhc`` is
+labelled.
+
 The clocks run on Metal1 between the base bars of the switch rows and leave on Metal2
 along the centre line. The hold-node trunks end at ``Qt``'s collector, above the clock
 rows, so the extracted coupling from ``clkp`` onto each hold node is 0.07 fF.
@@ -117,11 +125,11 @@ Every pin is a label on metal in the top cell.
 Results
 -------
 
-``signoff run signoff/tha_core.toml`` passed on this layout on 2026-12-20 (SIGNOFF PASS),
-in the run made before this commit. The kit's DRC deck found no error and LVS matched.
-The row ``core_feedthrough`` simulates the extracted core with the other blocks on their
-schematics. The feedthrough is the held output at 1 GHz against the track-mode output at
-the same frequency.
+``signoff run signoff/tha_core.toml -j 1`` passed on this layout, with the npn13G2V
+cascodes, on 2026-12-21 (SIGNOFF PASS), in the run made before this commit. The kit's
+DRC deck found no error and LVS matched. The row ``core_feedthrough`` simulates the
+extracted core with the other blocks on their schematics. The feedthrough is the held
+output at 1 GHz against the track-mode output at the same frequency.
 
 .. list-table::
    :header-rows: 1
@@ -130,18 +138,19 @@ the same frequency.
      - Hold feedthrough, 1 GHz
      - Limit
    * - tt
-     - -59.8 dB
+     - -59.75 dB
      - -50 dB
    * - ss
-     - -59.5 dB
+     - -59.46 dB
      - -50 dB
    * - ff
-     - -59.7 dB
+     - -59.65 dB
      - -50 dB
 
-The whole-circuit configuration simulates the extracted core too. In its run on the
-same day (``signoff run signoff/tha.toml``) the core gave these figures, with the other
-blocks on their schematics.
+The whole-circuit benches simulate the extracted core too. With the npn13G2V cascodes
+they were run one bench and one corner at a time (``signoff sim signoff/tha.toml BENCH
+--corner CORNER --samples 0 -j 1``, ``capture`` with ``--at fin=1.015625e9``), with the
+other blocks on their schematics. The feedthrough is from the core's run above.
 
 .. list-table::
    :header-rows: 1
@@ -151,20 +160,25 @@ blocks on their schematics.
      - ss
      - ff
      - Limit
+   * - ``stress``, SOA events
+     - 0
+     - 0
+     - 0
+     - at most 0
    * - ``hold_feedthrough``
-     - -59.8 dB
-     - -59.5 dB
-     - -59.7 dB
+     - -59.75 dB
+     - -59.46 dB
+     - -59.65 dB
      - at most -50 dB
    * - ``track_ac``, bandwidth
-     - 10.1 GHz
-     - 9.0 GHz
-     - 10.8 GHz
+     - 9.53 GHz
+     - 8.47 GHz
+     - 10.19 GHz
      - at least 3 GHz
    * - ``capture``, THD at 1.015625 GHz
-     - -57.4 dBc
-     - -58.1 dBc
-     - -54.2 dBc
+     - -57.26 dBc
+     - -58.19 dBc
+     - -54.22 dBc
      - at most -50 dBc
 
 The extracted netlist carries no ``selft`` parameter, so the switch HBTs ``Qt`` and
