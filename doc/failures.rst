@@ -217,16 +217,16 @@ entry closes it with a cascode rated for the voltage.
 Hold cascodes over 1.6 V on npn13G2
 -----------------------------------
 
-Every event of the previous entry was on ``Qhc``, an npn13G2 of Nx = 4, whose model card
-flags Vce over 1.6 V. A cascode only has to block the drop from ``b`` to ``hc``, so it
+The events left in the previous entry were all on ``Qhc``, an npn13G2 of Nx = 4, whose
+model card flags Vce over 1.6 V. A cascode only has to block the drop from ``b`` to ``hc``, so it
 can be the high-voltage device. ``Qhc`` is now an npn13G2v, whose card allows 2.2 V
 (the SG13G2 Process Specification, section 3, gives its BVceo as 2.2 V minimum), and
 the drawn core takes it from the kit's npn13G2V PCell.
 
 The size is a trade. A large device puts more collector-substrate and base-collector
 capacitance on ``b`` and costs track bandwidth, and a small one carrying the 4.5 mA of
-the hold phase falls into quasi-saturation. A first trial with Nx = 4 and le = 5 um
-cleared the SOA count on the extracted core, but took the bandwidth at tt from
+the hold phase falls into quasi-saturation. A first trial with Nx = 4 and le = 5 um in
+the extracted wiring cleared the SOA count at tt and ss, but took the bandwidth at tt from
 10.10 GHz to 9.22 GHz and THD from -57.42 dBc to -57.18 dBc. We then swept the size on
 the schematic with ``track_ac`` at tt (``signoff sim ... --schematic``) and read each
 cascode's hold-mode operating point from an ``.op`` of the same circuit with the clock
@@ -238,7 +238,7 @@ held in hold (tt, 0 V input):
    * - Cascode
      - Bandwidth at tt, schematic
      - Beta in hold
-     - Inner Vbc in hold
+     - Intrinsic Vbc in hold
    * - npn13G2, Nx = 4 (before)
      - 10.69 GHz
      - 584

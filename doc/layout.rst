@@ -8,10 +8,11 @@ The sampling core ``tha_core`` is the only drawn block. It holds the followers, 
 dummies, both switch pairs with the hold switches' cascodes, and the four cmim units of
 the hold capacitors. Every device is the kit's own: ``layout/devices.py`` writes each
 PCell it needs (npn13G2 with Nx = 4 and Nx = 3, npn13G2V with Nx = 4 and le = 2.5 um,
-cmim of 18.2 um by 18.2 um) into its own GDS cell, one PCell per run, and ``layout/tha_core.tcl`` reads those cells into Magic
-read-only, places them, draws the wiring and the pins, and writes
-``build/layout/tha_core.gds`` once Magic's own rules pass. ``make layout`` does both, and
-``make picture`` redraws the picture above. The cell is 49.2 um by 117.5 um (5781 um2).
+cmim of 18.2 um by 18.2 um) into its own GDS cell, one PCell per run, and
+``layout/tha_core.tcl`` reads those cells into Magic read-only, places them, draws the
+wiring and the pins, and writes ``build/layout/tha_core.gds`` once Magic's own rules
+pass. ``make layout`` does both, and ``make picture`` redraws the picture above. The
+cell is 49.2 um by 117.5 um (5781 um2).
 
 Floorplan
 ---------
