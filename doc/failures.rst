@@ -339,6 +339,18 @@ falls by 0.5 to 0.6 GHz, more than on the schematic, because the extracted wirin
 ``b`` grows from 8.9 fF to 13.1 fF a side. Most of the growth is between the collector
 and base fingers inside the npn13G2V cell (2.8 fF from ``b`` to ``vhc``).
 
+The stress bench was also run at the crossings that ``make crossings`` covers, one at a
+time (``signoff sim benches/crossings.toml stress --corner CORNER --samples 0 -j 1``,
+extracted core). There were no events at ff with 3.135 V (before 2, with ``Qh`` at
+1.619 V), at ff with wcs passives at 1.45 V, 1.5 V and 1.55 V common mode (before 4 at
+1.5 V), and at ss with 1.45 V and 1.55 V common mode (before 2 at each). At ss with bcs
+passives one event is left at each common mode (before 3 at 1.5 V), on the track switch
+``Qt_p``, which reaches 1.614 V Vce for 0.14 ns, 3.4 ns after the second power-down
+begins. The same bench at ff with 3.135 V stops at 47.6 ns at 1.45 V and 1.55 V common
+mode with ngspice's timestep too small (at ``xqref`` and at the input cascode
+``Qcas_p``), like the cases already recorded under Transient stops at the npn reference
+at two crossings.
+
 Pedestal spread in the mismatch samples
 ---------------------------------------
 
