@@ -57,10 +57,11 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
        vcc - 1.45 V. On wake the rails and input stage start first, gated 0.85 mA sinks
        pull each hold node to b - Vbe, and the switch tails start about 20 ns later.
      - ``stress`` wakes once with the clock running and once parked in hold, at every
-       corner, with the clock at its power-down limits before: 0 events at ff, 2 at tt
-       and ss (hold-switch cascodes at 1.6000 to 1.6003 V on entering power-down, and
-       1.624 V at ss at the first hold edge after a wake), pending. ``startup`` ramps
-       vcc in 10 ns and 10 us: no event.
+       corner, with the clock at its power-down limits before. With the hold-switch
+       cascodes on npn13G2v it counts 0 events at tt, ss and ff (``signoff sim``, one
+       corner each, extracted core). On npn13G2 they had passed 1.6 V at tt and ss
+       (design failures, Hold cascodes over 1.6 V on npn13G2). ``startup`` ramps vcc
+       in 10 ns and 10 us: no event.
    * - R5
      - A clock running in sleep toggles nine flops and draws about 21 uA at ff.
      - serious
