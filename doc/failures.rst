@@ -43,6 +43,17 @@ track-mode bandwidth at ss fell from 8.99 GHz to 8.25 GHz. All of these are sing
 200 um follower at 0.5 mA gave 0.40 V and -66.4 dBc in the same ss run, and -59.2 dBc
 at ff.
 
+The wider followers and narrower sources then left the outputs with no operating point
+in power-down at ss (stress deck, "timestep too small", blamed on the npn reference as
+ngspice names the first HBT in its list). With both devices off, only their leakage set
+the outputs. An operating-point copy of the deck converged with the old buffer, and with
+1 Gohm from each output to vcc or to ground. A 300 kohm rhigh pull-up to vcc converged
+too, but drew about 1 uA a side through the followers in power-down and took the
+powerdown bench at ff from 2.86 uA to 4.79 uA. A long hv PMOS diode from vcc to each
+output now holds it a threshold below vcc with nA, close to where it sits while
+enabled. With it the stress deck at ss finds its operating point, and powerdown gives
+1.23 uA at tt and 2.86 uA at ff (``signoff sim``, extracted core).
+
 Operating point stalls with HBT self-heating
 --------------------------------------------
 
