@@ -84,8 +84,8 @@ def table(data, command):
         f"Model parameters fitted at corner {data.get('corner', '?')} by the model bench "
         f"(whole circuit, extracted core); records of {COUNT} coherent samples at "
         f"{SAMPLE_RATE / 1e6:g} MS/s of a {2 * AMPLITUDE:g} Vppd sine, seed {SEED}.",
-        f"Noise is the model's estimate from track-mode .noise, kT/C and the output buffer's "
-        f"noise in hold ({1e6 * model.noise_rms:.4g} uV rms at the output). Clock jitter is "
+        f"Noise is the model's estimate from settled track-mode .noise, which holds kT/C, and the "
+        f"output buffer's noise in hold ({1e6 * model.noise_rms:.4g} uV rms at the output). Clock jitter is "
         f"added as the input slope times a normal timing error.",
     ]
     agreement = data.get("agreement")
