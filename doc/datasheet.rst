@@ -22,12 +22,14 @@ follower off, so the sample is taken on the falling edge of ``clkp``.
 The off follower still couples the input onto the hold node through its base-emitter
 capacitance. A dummy HBT on each hold node, driven from the opposite side and never
 conducting, couples the opposite signal through a matched capacitance and cancels that
-feedthrough. An hv PMOS source follower (1 mA) buffers each hold node, so the hold
+feedthrough. An hv PMOS source follower (0.5 mA) buffers each hold node, so the hold
 capacitor sees no base current.
 
 Every tail current is mirrored from a 100 uA reference at ``iref``. In power-down hv MOS
 switches cut all of them, and a weak keeper holds the internal rails at levels chosen to
-keep every HBT inside its breakdown limits (one case is still open, see What is not met).
+keep every HBT inside its breakdown limits. The hold switch's cascode is an npn13G2v,
+rated 2.2 V, because on entering power-down its collector follows ``b`` to vcc within
+2 ns while its emitter lags.
 On waking, the rails and the input stage start first, gated sinks pull each hold node
 down to its working level, and the switch tails start about 20 ns later. The gain from
 the input pins to the held output is about 0.6.
@@ -115,7 +117,9 @@ Power-down and wake-up
 ----------------------
 
 ``en`` low is power-down. Every tail current is off, the supply current stays within its
-5 uA limit, and ``outp`` and ``outn`` are not valid. The clock pins may then sit anywhere from
+5 uA limit, and ``outp`` and ``outn`` are not valid. After a wake and a run the current
+falls within 5 uA some 30 to 70 ns after ``en`` falls, and the ``sleep`` bench holds it to
+its limit 1.5 to 2 us later. The clock pins may then sit anywhere from
 vcc - 2.3 V to vcc - 1.5 V. From the rise of ``en`` on, the clock must run, or be parked
 in hold (``clkn`` high). A clock parked in track through a wake overstresses the hold
 switches (design failures document, Hold switches over 1.6 V when waking in track). If
@@ -214,8 +218,9 @@ static transfer of the buffer and follower and a slew term in the held value and
 input's slope. Pedestal (a polynomial in the held value), droop over the 4.5 ns hold,
 hold-mode feedthrough of the input's change since the hold edge, aperture jitter (the
 slope times a normal timing error) and noise are added on top. The noise is the
-estimate of the ``noise`` bench (track-mode ``.noise`` at the hold nodes, kT/C and the
-output buffer in hold), because ngspice has no periodic noise analysis.
+estimate of the ``noise`` bench (track-mode ``.noise`` at the hold nodes, integrated until
+it has settled and so holding kT/C, and the output buffer in hold), because ngspice has no
+periodic noise analysis.
 
 The model bench fits every parameter from whole-circuit runs at the corner (a DC sweep
 and an AC run in track, one transient with four tones between 0.11 and 1.44 GHz that

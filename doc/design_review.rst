@@ -138,3 +138,134 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
      - Gain about 0.6 (111 ohm ``R_L``, 2 x 164 ohm ``R_E``) and a 0.5 V hold step.
      - ``stress`` with its 1 Vppd 1 GHz overdrive, first schematic run: followers reach 1.41 V Vce and the
        dummies 0.71 V reverse Vbe at worst (ss).
+
+Review of the built design
+--------------------------
+
+A later review read every netlist, the layout script and its extraction, and the decks
+and measurements of the whole-circuit benches, and reran ``stress``, ``wake`` and
+``powerdown`` at a few points. Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - D1
+     - Cold at high supply (-20 C, 3.465 V) the ``wake`` and ``stress`` decks find no
+       operating point, and ngspice names the npn reference ``xqref``.
+     - serious
+     - The cause was the hold nodes, which only junction leakage loaded in power-down.
+       A keeper copy under each wake sink now sinks nA from them. The npn reference is
+       unchanged and keeps its self-heating.
+     - ``make crossings`` runs ss and tt at -20 C and 3.465 V (both domains high), see
+       ``runs/crossings.txt``.
+   * - D2
+     - ``powerdown`` holds ``wake`` low from the start, so it measures a block that has
+       never run. After a wake, vcc still drew 30 uA some 10 ns after ``en`` fell.
+     - serious
+     - None needed in the circuit. The ``sleep`` bench wakes the block, runs it, puts
+       it back to sleep and measures every supply and the reference pin 1.5 to 2 us
+       later, with the time the current takes to fall within 5 uA.
+     - Row ``sleep_current`` at every corner (at most 5 uA), ``signoff sim`` one corner
+       each: 1.28 uA at tt (40 ns), 1.13 uA at ss (30 ns), 2.55 uA at ff (70 ns).
+   * - D3
+     - At ss with a 1.55 V input common mode the output comes within 0.24 to 0.30 V of
+       vcc, in the knee of its current source, and the source's current moves with
+       the signal.
+     - serious
+     - Output followers at 0.5 mA and 400 um wide, sources at half their width, and a
+       long PMOS diode on each output for the power-down operating point.
+     - Row ``output_headroom`` (at least 0.4 V) with the 1 GHz capture at every corner,
+       and at ss and ff with a 1.55 V common mode in ``make crossings``. ``capture`` at
+       ss, 1.55 V: 0.47 V, THD -70.2 dBc (was 0.30 V, -58.3 dBc).
+   * - D4
+     - The noise estimate adds kT/C to track-mode noise that already holds the
+       follower's own noise, and its 20 GHz limit lies below the follower's emitter
+       pole near 27 GHz.
+     - minor
+     - The track-mode noise at the hold nodes is integrated to 200 GHz and printed at
+       100 GHz too, and kT/C is not added, because the settled sum holds it. The
+       specification's estimate (20 GHz plus kT/C) is printed beside it.
+     - ``noise`` at every corner. At tt (model bench run): 465.8 uV to 100 GHz and
+       467.3 uV to 200 GHz of track-mode noise at the output, 493.6 uV in all, against
+       480.6 uV by the specification's estimate. The stretch row is missed either way.
+   * - D5
+     - At ss the input-pair tails ``XQTP`` and ``XQTN`` sit at 0.50 V Vce with the
+       base-collector junction 0.41 V forward, and fall to 0.34 V in the overdrive.
+     - minor
+     - No change. The ``tail`` deck (``benches/tail.toml``, outside sign-off) shows the
+       tail's current, output conductance and collector noise at ss within 2.6 %,
+       5 % and 0.3 % of their values at 1 V, and the conductance rises only below
+       0.3 V.
+     - Design failures, Input-pair tails near saturation when cold.
+   * - D6
+     - Comments claim what was not checked: the dummy's 11 % less junction
+       capacitance, and an off-follower current of 0.4 uA at a 0.6 V hold step where
+       the drawn step is 0.5 V.
+     - minor
+     - The dummy's figure was read from the kit model's base-emitter capacitance at
+       the hold operating point: 10 to 12 % less per emitter at tt, ss and ff, which
+       the netlist comment now says. No file of the project carries the off-follower
+       figure, which stood in the plan only.
+     - ``spice/tha_core.spice``.
+
+Plan review of the clock receiver
+---------------------------------
+
+The clock receiver (``tha_clock_receiver`` and the macro ``tha_rx``) is not built yet.
+Its plan was reviewed in the same way, and these are the faults that held. Their tests
+come with the receiver.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - C1
+     - Output noise over output slope overstates a limiting chain's jitter by its gain
+       times the input slope over the output slope (210 fs against 35 fs for a gain of
+       20 with 300 ps input edges).
+     - serious
+     - Sum stage by stage, sigma^2 = sum of v_n,k^2 / S_k^2, each stage's noise referred
+       to its input and its slope from the transient, with 30 ps and 300 ps input edges.
+     - Planned: a jitter bench at every corner with both edge rates, and a unit test of
+       the sum on two stages with known noise and slopes. Not built.
+   * - C2
+     - 50 mVpp ripple on ``vdd_logic`` moves the bench's own drivers by 5 to 12 ps, so a
+       comparison with a run without ripple fails a perfect receiver.
+     - serious
+     - The row is the change of the receiver's own delay, ckin crossing to hold edge.
+       No 1.2 V gate sits in the edge path, and park and track steer a CML current.
+     - Planned: the ripple bench on vcc and on ``vdd_logic`` at every corner. Not built.
+   * - C3
+     - A clock parked in power-down costs about 2.5 mA at ff, and an unparked one sits
+       1 V above the power-down window of ``tha``.
+     - serious
+     - A header on the receiver's load rail opened by ``en_hv``, an nA ladder that holds
+       ``clkp`` and ``clkn`` in the window, and no logic clocked by ckin in power-down.
+     - Planned: ``powerdown`` on ``tha_rx`` at every corner with ckin at 250 MHz, and
+       ``stress`` checking the clock levels in power-down. Not built.
+   * - C4
+     - Output followers with collectors on vcc see 2.15 to 2.20 V Vce against the
+       npn13G2v limit of 2.2 V, and the CML pair 2.27 V at 3.465 V and -20 C.
+     - serious
+     - The CML loads and the followers' collectors hang from a rail about 0.5 V below
+       vcc, so the followers see at most 1.7 V.
+     - Planned: ``stress`` on ``tha_rx`` at every corner and at the crossings. Not built.
+   * - C5
+     - ``track`` held high across a sleep lets track in before the switch tails start,
+       which repeats the waking-in-track overstress of the hold switches.
+     - serious
+     - The park lasts until the tails conduct (``en_late``) and one hold phase has
+       run, and outranks ``track``.
+     - Planned: ``stress`` on ``tha_rx`` with ``track`` held high through a wake, at
+       every corner. Not built.

@@ -828,3 +828,27 @@ model), not a loss to saturation. The conductance starts to rise only below abou
 forward-active value at 1.0 V, and the collector capacitance is 2.2 fF higher. At tt the
 0.336 V of the overdrive gives the same picture. The tails are therefore left as drawn.
 The optable note is a fixed threshold of 0.4 V forward Vbc and still marks them at ss.
+
+Track switch over 1.6 V on entering power-down at two crossings
+---------------------------------------------------------------
+
+In ``make crossings`` the stress bench counts one SOA event at ``ff_low`` (ff devices and
+passives, 3.135 V, 105 C) and one at ``ss_bcs`` (ss devices, bcs passives, -20 C), at
+each input common mode. Both are the track switch ``Qt_p`` on entering power-down, with
+the 200 mV DC input that puts ``h_p`` above ``h_n``: 1.601 V at its first warning at
+``ff_low``, and at ``ss_bcs`` a peak of 1.635 V for about 0.3 ns, 73.45 ns into the run.
+The waveforms at ``ss_bcs`` show the order of events. ``en_hv`` falls at 72.1 ns and the
+input stage lets go at once, so ``b_p`` rises from 2.70 V to 3.06 V and ``h_p`` follows
+it. ``en_late`` falls only at 73.3 ns, and until then the switch tails hold ``tail_sp``
+near 0.5 V. Tail pull-ups of twice and four times the width (``XMTUPP``, ``XMTFP``)
+changed nothing, because they act only after ``en_late`` has fallen. The event needs
+``en_late`` to fall before the input stage is released, for example a faster first gate
+of the delay chain, or ``vcasn`` and the replica released on ``en_late``. Both move the
+wake-up sequence, which was not rerun in time, so the two cases stay listed.
+
+The same record holds one run with no figure. Stress at ``ff_wcs`` (ff devices, wcs
+passives, 3.465 V, 105 C) stops with "timestep too small" 130.9 ns into the run, as
+``en_late`` rises for the second wake, which the clock spends parked in hold. ``tail_sp``
+was falling from 1.75 V to 1.2 V within 0.2 ns as the switch tails started. ngspice names
+``xqref``, the first HBT of its list, as it did for the stops that the hold-node sinks
+cured. The cause is not found, and the case stays listed with its error.

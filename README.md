@@ -59,7 +59,7 @@ Sources: _extracted core_ is the whole circuit with `tha_core` simulated from it
 
 <!-- end of the results table -->
 
-The core configuration also passed the kit's DRC with no error and LVS with a match, and its planted layout fault was caught. The drawn core is described in the layout document (Drawn sampling core). The rows `startup_soa`, `startup_current`, `hv_gate`, `model_thd` and `wake_ready` are the project's own, beyond the specification.
+The core configuration also passed the kit's DRC with no error and LVS with a match, and its planted layout fault was caught. The drawn core is described in the layout document (Drawn sampling core). The rows `startup_soa`, `startup_current`, `sleep_current`, `output_headroom`, `hv_gate`, `model_thd` and `wake_ready` are the project's own, beyond the specification.
 
 The two SOA events at tt and ss are hold-switch cascodes `Qhc` that pass 1.6 V Vce by tenths of a millivolt for 2 to 3 ns after entering power-down, and at ss one of them is over the limit again at the first hold edge after a wake with the clock running (1.613 V at its first warning). The gate-voltage row misses because every hv gate that the level shifter and the bias logic drive from rail to rail sees the whole supply, and the stress bench takes the gate voltage to the drain as well as to the source. The design failures document records the attempts at both (Hold switches over 1.6 V when waking in track, Switch tails and hold cascodes on entering power-down, hv MOS gates over the process rating).
 
@@ -112,9 +112,9 @@ The gain from the input pins to the held output is about 0.6. The held different
 | Cell | File | Contents |
 |---|---|---|
 | `tha_input_buffer` | `spice/tha_input_buffer.spice` | npn13G2 pair (Nx = 4, 3 mA a side), 2 x 164 ohm degeneration, npn13G2v cascodes biased from a replica on the degeneration midpoint, 111 ohm loads from `vcf`, npn13G2v followers that drive the dummies |
-| `tha_core` | `spice/tha_core.spice` | per side: follower (2 x Nx = 4), dummy (3 x Nx = 3), track and hold switches with the hold switch's cascode, 1 pF cap_cmim in two units; drawn in Magic by `layout/tha_core.tcl` and simulated from its extraction |
-| `tha_output_buffer` | `spice/tha_output_buffer.spice` | hv PMOS source followers with their n-wells on their sources, 1 mA hv PMOS current sources |
-| `tha_bias` | `spice/tha_bias.spice` | cascoded NMOS mirror from `iref`, npn tails for the input pair, hv NMOS tails elsewhere, `vcf`, `vhc` and `vcasn`, power-down switches, the power-down keeper that holds `vcasn`, `vhc` and the tail nodes, the `vcf` preload over a wake, and the delayed enable that starts the switch tails about 20 ns after the rest |
+| `tha_core` | `spice/tha_core.spice` | per side: follower (2 x Nx = 4), dummy (3 x Nx = 3), track and hold switches with the hold switch's npn13G2v cascode, 1 pF cap_cmim in two units; drawn in Magic by `layout/tha_core.tcl` and simulated from its extraction |
+| `tha_output_buffer` | `spice/tha_output_buffer.spice` | hv PMOS source followers (400 um) with their n-wells on their sources, 0.5 mA hv PMOS current sources, and a long PMOS diode on each output that holds it in power-down |
+| `tha_bias` | `spice/tha_bias.spice` | cascoded NMOS mirror from `iref`, npn tails for the input pair, hv NMOS tails elsewhere, `vcf`, `vhc` and `vcasn`, power-down switches, the power-down keeper that holds `vcasn`, `vhc`, the tail nodes and the hold nodes, the `vcf` preload over a wake, and the delayed enable that starts the switch tails about 20 ns after the rest |
 | `tha_level_shifter` | `spice/tha_level_shifter.spice` | 1.2 V to 3.3 V level shifter that falls to power-down when `vdd_logic` is lost |
 | `tha` | `spice/tha.spice` | top cell with estimated wire loads |
 | `tha_control` | `rtl/tha_control.sv` | wake sequencer in the 1.2 V domain: `en` from `wake` and `rst_n`, the kit's clock gate, a two-flop synchroniser and a counter loaded from `wake_cycles` that raises `ready`; synthesised onto the kit's standard cells, it runs as transistors in the wake, powerdown and stress decks |
