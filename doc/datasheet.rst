@@ -118,7 +118,7 @@ Power-down and wake-up
 
 ``en`` low is power-down. Every tail current is off, the supply current stays within its
 5 uA limit, and ``outp`` and ``outn`` are not valid. After a wake and a run the current
-falls within 5 uA some 30 to 70 ns after ``en`` falls, and the ``sleep`` bench holds it to
+falls within 5 uA some 30 to 80 ns after ``en`` falls, and the ``sleep`` bench holds it to
 its limit 1.5 to 2 us later. The clock pins may then sit anywhere from
 vcc - 2.3 V to vcc - 1.5 V. From the rise of ``en`` on, the clock must run, or be parked
 in hold (``clkn`` high). A clock parked in track through a wake overstresses the hold
@@ -213,7 +213,7 @@ Error-and-noise model
 
 The model in ``model/`` predicts each held sample from the input. The input passes the
 track-mode response and the hold edge's own response at its frequency, is read at the
-aperture instant (24 ps after the clock's hold edge at tt), and then goes through the
+aperture instant (58 ps after the clock's hold edge at tt), and then goes through the
 static transfer of the buffer and follower and a slew term in the held value and the
 input's slope. Pedestal (a polynomial in the held value), droop over the 4.5 ns hold,
 hold-mode feedthrough of the input's change since the hold edge, aperture jitter (the
@@ -244,31 +244,29 @@ What is not met
 ---------------
 
 These rows are open and stand in the pending list of the sign-off configuration. Their
-figures are in the results table, and the causes below were seen in |tha_run|.
+figures are in the results table and in the crossings record (``runs/crossings.txt``).
 
-- HBT safe operating area (``hbt_breakdown``). At tt and ss the hold-switch cascodes
-  ``Qhc`` pass their 1.6 V Vce limit by a fraction of a millivolt for 2 to 3 ns after
-  entering power-down, and at ss one of them passes it again at the first hold edge after
-  a wake. The design failures document records the attempts (Switch tails and hold
-  cascodes on entering power-down).
 - hv MOS gate voltage (``hv_gate``, a row of the project's own). Every hv gate that is
   driven from rail to rail sees the whole supply, which exceeds the 3.3 V maximum of the
   SG13G2 Process Specification (sections 2.4 and 2.5) at tt and ff, and the stress bench
-  takes the gate voltage to the drain as well as to the source. Two reduced-swing enable
-  drives were tried and not kept, because one left the enabled decks and the other the
-  power-down deck without an operating point (design failures document, hv MOS gates over
-  the process rating).
-- Corner crossings. In the last crossings record three runs stopped in ngspice with
-  "timestep too small" before giving a figure (stress at ff with 1.45 V and 1.55 V common
-  mode, wake at ff with the wcs passives), and the SOA count misses there as it does at
-  the corners. Run again one at a time on the present design, the three end with figures,
-  and the SOA count misses at the cold corners at high supply as well (2 events each).
+  takes the gate voltage to the drain as well as to the source. Three attempts at reduced
+  gate rails were made, the third with a second hv device in series in every switch that
+  blocks the supply. It met the row at ff, but no deck found its operating point at tt
+  and ss, so none was kept (design failures document, hv MOS gates over the process
+  rating).
+- Corner crossings. In ``make crossings`` the track switch ``Qt_p`` passes 1.6 V for under
+  0.5 ns on entering power-down at two crossings (ff at 3.135 V, and ss with the bcs
+  passives), because the input stage lets go about 1.2 ns before the switch tails stop.
+  The stress run at ff with the wcs passives stops in ngspice as the switch tails start
+  in its second wake, so it has no figure (design failures document, Track switch over
+  1.6 V on entering power-down at two crossings).
 
 Two stretch rows are missed. They are printed and gate nothing:
 
 - Output noise misses 400 uV at every corner. ngspice has no periodic noise analysis, so
   the figure is an estimate: the track-mode ``.noise`` at the hold nodes integrated to
-  20 GHz, plus kT/C, plus the output buffer's own noise in hold. The split input tails
+  200 GHz, where it has settled and already holds kT/C, plus the output buffer's own noise
+  in hold. The specification's recipe (20 GHz plus kT/C) misses too. The split input tails
   dominate it.
 - The untrimmed pedestal passes 3 mV in some of the 10 mismatch samples. The spread
   comes from the switch pairs and then the followers.

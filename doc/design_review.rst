@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before any circuit was designed, by reading and hand
 calculation only. This table keeps every fault that held for the plan, with the change
 it caused and the test that now covers it. The statuses come from the sign-off run made
-before this commit, with the core extracted, except where a status names the first
+by CI on commit 7e851d8, with the core extracted, except where a status names the first
 schematic run (the sign-off run of the first cut) or ``make optable`` (schematic).
 
 .. list-table::
@@ -25,9 +25,9 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
        replica diode and a resistor stacked on the midpoint of the degeneration
        resistor, so the pair's Vce follows the common mode and temperature. The lower
        buffer gain (0.6) and hold step (0.5 V) also give more room.
-     - ``track_ac`` at every corner on the extracted core: 8.99 GHz worst (ss), met. ``make optable``
+     - ``track_ac`` at every corner on the extracted core: 7.80 GHz worst (ss), met. ``make optable``
        prints the pair's and the cascode's Vce and Vbc at tt, ss, ff and 105 C at
-       3.135 V: the pair keeps 0.61 to 0.67 V at common mode.
+       3.135 V: the pair keeps 0.57 to 0.67 V at common mode.
    * - R2
      - A resistor level shift into the dummy's base lags 20 to 25 degrees at 1 GHz,
        and the dummy sits deeper than the follower in hold, so feedthrough reaches
@@ -37,7 +37,7 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
        dummy has 9 units against the follower's 8, for its lower junction capacitance
        in hold, and both are split into matched instances.
      - ``hold_feedthrough`` at every corner, referred to the track-mode output, on
-       the extracted core: -59.5 dB worst (ss), met; ``feedthrough_mismatch``: -54.9 dB
+       the extracted core: -60.1 dB worst (ss), met; ``feedthrough_mismatch``: -53.9 dB
        worst of 5 samples, met.
    * - R3
      - An npn-driven ``vcf`` at vcc - 0.35 V forward-biases the follower's
@@ -46,7 +46,7 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
      - serious
      - ``R_L`` and the followers' collectors both hang from ``vcf``, a 13 ohm rppd
        from vcc that carries a constant 15.8 mA.
-     - ``make optable``: follower Vce 1.07 to 1.25 V and Vbc -0.29 to -0.36 V in
+     - ``make optable``: follower Vce 1.06 to 1.25 V and Vbc -0.29 to -0.36 V in
        track over the corners. ``stress`` at every corner shows no follower warning.
    * - R4
      - On wake-up the hold nodes sit near vcc - 0.3 V, so ``Qt`` would conduct with
@@ -68,7 +68,7 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
      - ``en`` follows ``wake`` without the clock, and the clock is gated off while
        ``wake`` is low.
      - ``powerdown`` at every corner runs ``tha_control`` on the kit's standard cells
-       from ``vdd_logic`` with ``clk`` at 100 MHz and ``wake`` low: 2.49 uA at ff, of
+       from ``vdd_logic`` with ``clk`` at 100 MHz and ``wake`` low: 2.86 uA at ff, of
        which 1.97 uA is the logic supply (the clock gate's own clock input), met.
    * - R6
      - ngspice's own SOA check stops at 1.6 V reverse Vbe and 5.1 V Vbc, so a 1.2 V
@@ -85,15 +85,16 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
        THD margin.
      - minor
      - 4.5 mA switch current, a light ``b`` node, THD kept per corner.
-     - ``capture`` at every corner on the extracted core: -54.20 dBc worst (ff), met.
+     - ``capture`` at every corner on the extracted core: -61.01 dBc worst (ff), met.
    * - R8
      - The split tails put their noise straight across the pair (0.7 to 0.9 mV), and
        the 10 % HBT area mismatch gives a 2 to 3 mV pedestal.
      - minor
      - Budgets corrected. ``noise`` lists the largest contributors, and ``pedestal``
        runs its mismatch samples.
-     - ``noise``, now taken at the hold nodes: 518 uV worst (ff), missed. ``pedestal``:
-       5.93 mV worst of 10 mismatch samples, missed (stretch rows).
+     - ``noise``, taken at the hold nodes and integrated until it settles: 514 uV worst
+       (ff), missed. ``pedestal``: 7.44 mV worst of 10 mismatch samples, missed
+       (stretch rows).
    * - R9
      - The main batch is 80 to 110 CPU minutes, and control logic on transistors in
        every deck would multiply it.
@@ -103,16 +104,17 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
        420 transistors make ``stress`` about four times and ``wake`` about twice as
        dear as before. The wake and stress decks now step at most 10 ps (wake settles at
        200 ns), and the core's configuration runs beside the whole circuit's. The last
-       ``make signoff`` held 103 CPU minutes of ngspice analysis and took 23.5 minutes,
-       the whole circuit on 7 cores and the core on one.
+       ``make check`` held 124 CPU minutes of ngspice analysis (the ``sleep`` bench 16 of
+       them) and took 27.3 minutes, the whole circuit on 7 cores and the core on one.
    * - R10
      - Rail-driven hv gates hold 3.465 V against a 3.3 V rating.
      - minor
      - Every rail-driven hv device is drawn at L = 0.6 um (NMOS) or 0.5 um (PMOS).
      - ``stress`` prints the largest hv |Vgs| or |Vgd| (``hv_gate_max``), and the row ``hv_gate``
        holds it to the 3.3 V maximum of the SG13G2 Process Specification (sections 2.4
-       and 2.5): 3.54 V at ff and 3.38 V at tt, missed and pending. A reduced-swing
-       enable drive was tried and not kept.
+       and 2.5): 3.55 V at ff and 3.38 V at tt, missed and pending. Three attempts at
+       reduced gate rails, the third with a second device in series in every switch
+       that blocks the supply, are recorded in the design failures and were not kept.
    * - S1
      - After a first wake the gated clock stops with the synchroniser at 1 and the
        counter at 0, so on the next wake ``ready`` rises at once.
@@ -162,8 +164,8 @@ and measurements of the whole-circuit benches, and reran ``stress``, ``wake`` an
      - The cause was the hold nodes, which only junction leakage loaded in power-down.
        A keeper copy under each wake sink now sinks nA from them. The npn reference is
        unchanged and keeps its self-heating.
-     - ``make crossings`` runs ss and tt at -20 C and 3.465 V (both domains high), see
-       ``runs/crossings.txt``.
+     - ``make crossings`` runs ss and tt at -20 C and 3.465 V (both domains high): every
+       run ends with figures and meets its rows there (``runs/crossings.txt``).
    * - D2
      - ``powerdown`` holds ``wake`` low from the start, so it measures a block that has
        never run. After a wake, vcc still drew 30 uA some 10 ns after ``en`` fell.
@@ -171,8 +173,8 @@ and measurements of the whole-circuit benches, and reran ``stress``, ``wake`` an
      - None needed in the circuit. The ``sleep`` bench wakes the block, runs it, puts
        it back to sleep and measures every supply and the reference pin 1.5 to 2 us
        later, with the time the current takes to fall within 5 uA.
-     - Row ``sleep_current`` at every corner (at most 5 uA), ``signoff sim`` one corner
-       each: 1.28 uA at tt (40 ns), 1.13 uA at ss (30 ns), 2.55 uA at ff (70 ns).
+     - Row ``sleep_current`` at every corner (at most 5 uA): 1.29 uA at tt (within
+       5 uA after 40 ns), 1.13 uA at ss (30 ns), 2.83 uA at ff (80 ns), met.
    * - D3
      - At ss with a 1.55 V input common mode the output comes within 0.24 to 0.30 V of
        vcc, in the knee of its current source, and the source's current moves with
@@ -181,8 +183,9 @@ and measurements of the whole-circuit benches, and reran ``stress``, ``wake`` an
      - Output followers at 0.5 mA and 400 um wide, sources at half their width, and a
        long PMOS diode on each output for the power-down operating point.
      - Row ``output_headroom`` (at least 0.4 V) with the 1 GHz capture at every corner,
-       and at ss and ff with a 1.55 V common mode in ``make crossings``. ``capture`` at
-       ss, 1.55 V: 0.47 V, THD -70.2 dBc (was 0.30 V, -58.3 dBc).
+       and at ss and ff with a 1.55 V common mode in ``make crossings``: 0.47 V worst
+       (ss) in both, met. ``capture`` at ss with 1.55 V gave THD -70.2 dBc, against
+       0.30 V and -58.3 dBc before.
    * - D4
      - The noise estimate adds kT/C to track-mode noise that already holds the
        follower's own noise, and its 20 GHz limit lies below the follower's emitter
@@ -191,9 +194,10 @@ and measurements of the whole-circuit benches, and reran ``stress``, ``wake`` an
      - The track-mode noise at the hold nodes is integrated to 200 GHz and printed at
        100 GHz too, and kT/C is not added, because the settled sum holds it. The
        specification's estimate (20 GHz plus kT/C) is printed beside it.
-     - ``noise`` at every corner. At tt (model bench run): 465.8 uV to 100 GHz and
-       467.3 uV to 200 GHz of track-mode noise at the output, 493.6 uV in all, against
-       480.6 uV by the specification's estimate. The stretch row is missed either way.
+     - ``noise`` at every corner. At tt 454.4 uV to 100 GHz and 455.9 uV to 200 GHz of
+       track-mode noise at the output, 482.6 uV in all, against 471.2 uV by the
+       specification's estimate; 514.2 uV worst (ff). The stretch row is missed either
+       way.
    * - D5
      - At ss the input-pair tails ``XQTP`` and ``XQTN`` sit at 0.50 V Vce with the
        base-collector junction 0.41 V forward, and fall to 0.34 V in the overdrive.

@@ -22,38 +22,40 @@ The table below is written by `make datasheet` from the last `signoff run signof
 
 <!-- results table: written by doc/results.py, not by hand -->
 
-`signoff run signoff/tha.toml` of 2026-12-21 03:22 UTC (run folder `build/signoff/tha`) ended with SIGNOFF OPEN. When this table was written, the tree that holds the run was at commit 4a998c8f4216 (with uncommitted changes), and every input of the run was unchanged there.
+`signoff run signoff/tha.toml` of 2026-12-21 09:23 UTC (run folder `build/signoff/tha`) ended with SIGNOFF OPEN. When this table was written, the tree that holds the run was at commit 7e851d831ff7 (clean), and every input of the run was unchanged there.
 
-`signoff run signoff/tha_core.toml` of 2026-12-21 03:03 UTC (run folder `build/signoff/tha_core`) ended with SIGNOFF PASS. When this table was written, the tree that holds the run was at commit 4a998c8f4216 (with uncommitted changes), and every input of the run was unchanged there.
+`signoff run signoff/tha_core.toml` of 2026-12-21 09:00 UTC (run folder `build/signoff/tha_core`) ended with SIGNOFF PASS. When this table was written, the tree that holds the run was at commit 7e851d831ff7 (clean), and every input of the run was unchanged there.
 
 | Row | Limit | Typical (tt) | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| THD, 32 coherent samples at 100 MS/s, 1.015625 GHz, 0.5 Vppd, extracted core (`thd`) | at most -50 dBc | -57.415 | -54.201 | ff | extracted core | met on the extracted core |
-| THD as above, fixed-seed mismatch samples (`thd_mismatch`) | at most -50 dBc | -58.847 to -55.881 | -55.881 | tt, sample 1 | extracted core | met on the extracted core |
-| Track-mode -3 dB bandwidth, input pins to hold capacitors, extracted core (`bandwidth`) | at least 3 GHz | 10.102 | 8.9949 | ss | extracted core | met on the extracted core |
-| Hold-mode feedthrough at 1 GHz, extracted core (`feedthrough`) | at most -50 dB | -59.785 | -59.494 | ss | extracted core | met on the extracted core |
-| Hold-mode feedthrough as above, fixed-seed mismatch samples (`feedthrough_mismatch`) | at most -50 dB | -61.882 to -54.894 | -54.894 | tt, sample 2 | extracted core | met on the extracted core |
-| First sample 50 ns or later after power-down release, 200 mV differential DC input, error from settled value (`wakeup`) | at most 2.5 mV | 0.0033717 | 0.054995 | ff | extracted core, logic on kit cells | met on the extracted core |
-| Power-down current from every supply and the reference pin (the fast corner is 3.465 V and 105 C) (`powerdown_current`) | at most 5 uA | 1.2186 | 2.495 | ff | extracted core, logic on kit cells | met on the extracted core |
-| Active power, clock running at 100 MS/s (`active_power`) | at most 80 mW | 61.615 | 61.615 | tt | extracted core | met on the extracted core |
-| Whole circuit samples a 15.625 MHz, 0.5 Vppd sine: SINAD of 32 held output samples, typical corner (`function_tt`) | at least 44 dB | 59.234 | 59.234 | tt | extracted core | met on the extracted core |
-| Whole circuit samples a 15.625 MHz, 0.5 Vppd sine: SINAD of 32 held output samples (`function`) | at least 44 dB | 59.234 | 57.251 | ff | extracted core | met on the extracted core |
-| Track-mode response peaking, input pins to hold capacitors and to outputs, to 20 GHz (`stability`) | at most 1 dB | 0.2047 | 0.2047 | tt | extracted core | met on the extracted core |
-| HBT safe-operating-area warnings (Vce, Vbe, Vbc over the kit's limits) through power-down, wake-up and a 1 Vppd 1 GHz overdrive (`hbt_breakdown`) | at most 0 | 2 | 2 | tt | extracted core, logic on kit cells | missed on the extracted core, pending |
-| Error-and-noise model against the transistors: THD at 1.015625 GHz (`model_agreement`) | at most 3 dB | 0.18962 | 0.18962 | tt | model against transistors | met against the transistors |
+| THD, 32 coherent samples at 100 MS/s, 1.015625 GHz, 0.5 Vppd, extracted core (`thd`) | at most -50 dBc | -67.56 | -61.012 | ff | extracted core | met on the extracted core |
+| THD as above, fixed-seed mismatch samples (`thd_mismatch`) | at most -50 dBc | -69.661 to -66.055 | -66.055 | tt, sample 3 | extracted core | met on the extracted core |
+| Track-mode -3 dB bandwidth, input pins to hold capacitors, extracted core (`bandwidth`) | at least 3 GHz | 8.7186 | 7.7965 | ss | extracted core | met on the extracted core |
+| Hold-mode feedthrough at 1 GHz, extracted core (`feedthrough`) | at most -50 dB | -60.487 | -60.144 | ss | extracted core | met on the extracted core |
+| Hold-mode feedthrough as above, fixed-seed mismatch samples (`feedthrough_mismatch`) | at most -50 dB | -61.82 to -53.894 | -53.894 | tt, sample 2 | extracted core | met on the extracted core |
+| First sample 50 ns or later after power-down release, 200 mV differential DC input, error from settled value (`wakeup`) | at most 2.5 mV | 0.0035215 | 0.045122 | ss | extracted core, logic on kit cells | met on the extracted core |
+| Power-down current from every supply and the reference pin (the fast corner is 3.465 V and 105 C) (`powerdown_current`) | at most 5 uA | 1.2264 | 2.8644 | ff | extracted core, logic on kit cells | met on the extracted core |
+| Active power, clock running at 100 MS/s (`active_power`) | at most 80 mW | 58.566 | 58.566 | tt | extracted core | met on the extracted core |
+| Whole circuit samples a 15.625 MHz, 0.5 Vppd sine: SINAD of 32 held output samples, typical corner (`function_tt`) | at least 44 dB | 70.197 | 70.197 | tt | extracted core | met on the extracted core |
+| Whole circuit samples a 15.625 MHz, 0.5 Vppd sine: SINAD of 32 held output samples (`function`) | at least 44 dB | 70.197 | 66.272 | ff | extracted core | met on the extracted core |
+| Track-mode response peaking, input pins to hold capacitors and to outputs, to 20 GHz (`stability`) | at most 1 dB | 0.21575 | 0.21575 | tt | extracted core | met on the extracted core |
+| HBT safe-operating-area warnings (Vce, Vbe, Vbc over the kit's limits) through power-down, wake-up and a 1 Vppd 1 GHz overdrive (`hbt_breakdown`) | at most 0 | 0 | 0 | tt | extracted core, logic on kit cells | met on the extracted core |
+| Error-and-noise model against the transistors: THD at 1.015625 GHz (`model_agreement`) | at most 3 dB | 1.6184 | 1.6184 | tt | model against transistors | met against the transistors |
 | Control logic: failures of the self-checking bench (`logic_bench`) | at most 0 | 0 | 0 | tt | RTL and gates, Icarus | met |
 | Control logic: outputs that are unknown after reset, in Icarus (`logic_reset`) | at most 0 | 0 | 0 | tt | RTL and gates, Icarus | met |
 | Control logic: violations after routing in the stock OpenROAD flow (`logic_route`) | at most 0 | 0 | 0 | tt | OpenROAD flow | met |
 | Control logic: worst setup or hold slack at the slow Liberty corner, 5% derate (`logic_slack_slow`) | at least 0 ns | 0.4171 | 0.4171 | tt | OpenROAD flow | met |
 | Control logic: worst setup or hold slack at the fast Liberty corner, 5% derate (`logic_slack_fast`) | at least 0 ns | 0.1439 | 0.1439 | tt | OpenROAD flow | met |
-| Held-sample output noise, track-mode .noise integrated to 20 GHz plus kT/C (an estimate) (`noise`) | at most 400 uV | 487.91 | 518.17 | ff | extracted core | missed on the extracted core (stretch) |
-| Untrimmed differential pedestal (`pedestal`) | at most 3 mV | 0.79051 to 5.9308 | 5.9308 | tt, sample 4 | extracted core | missed on the extracted core (stretch) |
+| Held-sample output noise, track-mode .noise integrated to 20 GHz plus kT/C (an estimate) (`noise`) | at most 400 uV | 482.6 | 514.16 | ff | extracted core | missed on the extracted core (stretch) |
+| Untrimmed differential pedestal (`pedestal`) | at most 3 mV | 0.41436 to 7.4406 | 7.4406 | tt, sample 3 | extracted core | missed on the extracted core (stretch) |
 | HBT safe-operating-area warnings while vcc ramps from 0 V in 10 ns or 10 us with en low, with and without vdd_logic (`startup_soa`) | at most 0 | 0 | 0 | tt, logic=0, tramp=10n | extracted core | met on the extracted core |
-| Power-down current from every supply and the reference pin, 1 to 2 us after the vcc ramp, en low (`startup_current`) | at most 5 uA | 0.094937 to 0.12521 | 0.60512 | ff, logic=1, tramp=10u | extracted core | met on the extracted core |
-| Largest gate-source or gate-drain voltage of any hv MOS device through power-down, wake-up and overdrive, against the 3.3 V maximum of the SG13G2 Process Specification (sections 2.4 and 2.5) (`hv_gate`) | at most 3.3 V | 3.3807 | 3.5461 | ff | extracted core, logic on kit cells | missed on the extracted core, pending |
-| Error-and-noise model's THD at 1.015625 GHz, 0.5 Vppd, 32 coherent samples at 100 MS/s, fitted at the corner (`model_thd`) | at most -50 dBc | -57.604 | -57.604 | tt | model against transistors | met against the transistors |
+| Power-down current from every supply and the reference pin, 1 to 2 us after the vcc ramp, en low (`startup_current`) | at most 5 uA | 0.23468 to 0.49653 | 1.0968 | ff, logic=1, tramp=10n | extracted core | met on the extracted core |
+| Smallest voltage from vcc to the higher output over the 1.015625 GHz capture, left to the output current sources (knee near 0.2 V) (`output_headroom`) | at least 0.4 V | 0.48426 | 0.47005 | ss | extracted core | met on the extracted core |
+| Power-down current from every supply and the reference pin, 1.5 to 2 us after a wake, a run and a return to power-down (`sleep_current`) | at most 5 uA | 1.2927 | 2.827 | ff | extracted core, logic on kit cells | met on the extracted core |
+| Largest gate-source or gate-drain voltage of any hv MOS device through power-down, wake-up and overdrive, against the 3.3 V maximum of the SG13G2 Process Specification (sections 2.4 and 2.5) (`hv_gate`) | at most 3.3 V | 3.3807 | 3.546 | ff | extracted core, logic on kit cells | missed on the extracted core, pending |
+| Error-and-noise model's THD at 1.015625 GHz, 0.5 Vppd, 32 coherent samples at 100 MS/s, fitted at the corner (`model_thd`) | at most -50 dBc | -69.178 | -69.178 | tt | model against transistors | met against the transistors |
 | Time from the rise of wake to the rise of ready, wake_cycles = 5, logic clock at 100 MHz: ready must not come before the wake-up row's 50 ns (`wake_ready`) | at least 50 ns | 73.344 | 73.242 | ff | extracted core, logic on kit cells | met on the extracted core |
-| Hold-mode feedthrough at 1 GHz, 0.5 Vppd input, with the core drawn and extracted and the other blocks on their schematics (`core_feedthrough`) | at most -50 dB | -59.785 | -59.494 | ss | extracted core | met |
+| Hold-mode feedthrough at 1 GHz, 0.5 Vppd input, with the core drawn and extracted and the other blocks on their schematics (`core_feedthrough`) | at most -50 dB | -60.487 | -60.144 | ss | extracted core | met |
 
 Sources: _extracted core_ is the whole circuit with `tha_core` simulated from its extracted layout and every other block from its schematic, _logic on kit cells_ adds `tha_control` as the kit's standard cells on transistors, and _RTL and gates, Icarus_ is the wake sequencer's testbench and reset test.
 
@@ -61,7 +63,7 @@ Sources: _extracted core_ is the whole circuit with `tha_core` simulated from it
 
 The core configuration also passed the kit's DRC with no error and LVS with a match, and its planted layout fault was caught. The drawn core is described in the layout document (Drawn sampling core). The rows `startup_soa`, `startup_current`, `sleep_current`, `output_headroom`, `hv_gate`, `model_thd` and `wake_ready` are the project's own, beyond the specification.
 
-The two SOA events at tt and ss are hold-switch cascodes `Qhc` that pass 1.6 V Vce by tenths of a millivolt for 2 to 3 ns after entering power-down, and at ss one of them is over the limit again at the first hold edge after a wake with the clock running (1.613 V at its first warning). The gate-voltage row misses because every hv gate that the level shifter and the bias logic drive from rail to rail sees the whole supply, and the stress bench takes the gate voltage to the drain as well as to the source. The design failures document records the attempts at both (Hold switches over 1.6 V when waking in track, Switch tails and hold cascodes on entering power-down, hv MOS gates over the process rating).
+No HBT passes its limits at tt, ss or ff. The hold-switch cascodes `Qhc` are npn13G2v, rated 2.2 V, because on entering power-down their collectors follow `b` to vcc within 2 ns while their emitters lag, which took the npn13G2 that stood there before past 1.6 V (design failures, Hold cascodes over 1.6 V on npn13G2). The gate-voltage row misses because every hv gate that the level shifter and the bias logic drive from rail to rail sees the whole supply, and the stress bench takes the gate voltage to the drain as well as to the source. Three attempts at reduced gate rails are recorded, the third with a second hv device in series in every switch that blocks the supply, and none kept an operating point in every deck (design failures, hv MOS gates over the process rating). The row stays open with its best figure, 3.55 V at ff.
 
 The wake sequencer `tha_control` runs on the kit's standard cells from `vdd_logic` in the wake, powerdown and stress decks, with its own 100 MHz clock running throughout, so the power-down current includes what the gated logic still draws (most of it is the clock gate's own clock input). Its testbench and reset test run in Icarus on the RTL and on the gates from Yosys. It also goes through the stock OpenROAD flow at 100 MHz on `clk`. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, and after routing each corner is timed on its own from the routed layout with its extracted parasitics and a 5 % derate, early and late. `wake` and `rst_n` are asynchronous and `wake_cycles` is quasi-static, so they are held to a one-period maximum delay without a hold check, and `en` gets 2 ns from them. The constraints file gives the reasons.
 
@@ -69,9 +71,11 @@ The error-and-noise model (`model/`) is fitted at tt from whole-circuit runs tha
 
 Four faults are planted, each a patch applied to a copy: the base line strapped over the hold node in the layout (core configuration, feedthrough), dummy drive followers that are not crossed (feedthrough), switch tails drawn with 25 mirror units instead of 45 (the model's THD), and a synchroniser cleared by reset alone (the logic bench). signoff caught each one in the run above.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. It is the track-mode `.noise` at the hold nodes integrated to 20 GHz and scaled to the output, plus kT/C of the hold-node capacitance measured in the same run (1.04 pF a side at ff), plus the output buffer's own noise in hold. Feedthrough is referred to the track-mode output at the same frequency, so the buffer's roll-off at 1 GHz (a track gain of 0.42 from the pins) does not flatter it.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It is the track-mode `.noise` at the hold nodes, integrated to 200 GHz and scaled to the output, plus the output buffer's own noise in hold. The held sample keeps the track-mode noise of the instant it was taken, so the integral must reach past the follower's emitter pole near 27 GHz, and the bench prints it at 100 GHz as well to show that it has settled. That sum already holds the follower's kT/C on the hold capacitance, so kT/C is not added again. The specification's recipe, track-mode noise to 20 GHz plus kT/C, is printed beside it as `noise_20ghz_ktc_uv`. Feedthrough is referred to the track-mode output at the same frequency, so the buffer's roll-off at 1 GHz does not flatter it.
 
-The corner crossings (slow and cold, fast and hot at low supply, cold at high supply, passives against transistors, input common mode at 1.45 V and 1.55 V, and the worst THD mismatch seed at ff) are run by `make crossings` outside CI and recorded in `runs/crossings.txt`. In its last record, which predates the cold corners at high supply, every bandwidth, feedthrough, power-down and wake-up figure that ran is met, the SOA count misses there too (2 to 4 events), and three runs stopped in ngspice without a figure. Run again one at a time on the present design, those three end with figures, and so do the wake and stress benches at the two cold corners at high supply. At the slow one the power-down state had no operating point until the hold nodes got their power-down sinks (design failures, Power-down operating point lost cold at high supply).
+The corner crossings (slow and cold, fast and hot at low supply, cold at high supply with both domains high, passives against transistors, input common mode at 1.45 V and 1.55 V, and the worst THD mismatch seed at ff) are run by `make crossings` outside CI and recorded in `runs/crossings.txt`, last on commit 8e82e50 (the design of this release). Every bandwidth, peaking, feedthrough, power-down, wake-up, THD and output-headroom figure is met there. The SOA count is 0 at every crossing but two, where the track switch `Qt_p` passes 1.6 V for under 0.5 ns on entering power-down (ff at 3.135 V, and ss with the bcs passives), and the stress run at ff with the wcs passives stops in ngspice as the switch tails start in its second wake. `signoff/pending` lists them.
+
+The `sleep` bench wakes the block, runs it, returns it to power-down with the sample clock parked in hold and the logic clock running, and measures every supply 1.5 to 2 us later. It also prints how long the current takes to fall within 5 uA after `en` falls.
 
 ## Using it
 
