@@ -852,3 +852,92 @@ passives, 3.465 V, 105 C) stops with "timestep too small" 130.9 ns into the run,
 was falling from 1.75 V to 1.2 V within 0.2 ns as the switch tails started. ngspice names
 ``xqref``, the first HBT of its list, as it did for the stops that the hold-node sinks
 cured. The cause is not found, and the case stays listed with its error.
+
+The path that lets the input stage go at ``en_hv`` is the gated bias mirror, not
+``vcasn`` or the replica. ``en_hv`` opens the reference switch ``XMREFON``, and
+``en_hv_b`` pulls ``mirror_gate`` and ``cascode_gate`` down, so ``pbias`` rises, ``XMNF``
+stops feeding ``npn_base``, and ``XQREF`` discharges it. The series switches on
+``en_late`` (``XMPBUPLATE``, ``XMBASEDNLATE``) do not hold the tails, because nothing then
+drives ``pbias`` and ``npn_base``. We tried keeping the mirror running until ``en_late``
+has fallen. The pull-downs ``XMCASDN`` and ``XMGATEDN`` got a series switch on
+``en_late_b`` with a tie, like ``XMBASEDN``, and the reference switch was closed while
+``en_hv`` or ``en_late`` is high. On a wake both added series switches conduct, so the
+wake sequence should not move, but the wake bench was not run. In single stress runs on
+the extracted core at 1.5 V common mode, ``b_p`` then moved only from 2.70 V to 2.72 V at
+``en_hv`` and rose once ``en_late`` fell, although ``XMKCASN`` and the replica switch still
+act at ``en_hv``. The SOA count was 0 at ``ss_bcs`` and at ``ff_low``. ``Qt_p`` still peaks
+at 1.564 V at ``ss_bcs`` (73.48 ns, first version below) and 1.555 V (73.50 ns, NAND
+version), because the pull-ups and the input stage now let go together at ``en_late``.
+
+The mend was not kept, because every version raised ``hv_gate_max``. The figures below
+are the stress bench on the extracted core. The present design gives 3.2236 V at ``ss``,
+3.5459 V at ``ff`` (1.45 V and 1.55 V common mode), 3.2254 V at ``ss_bcs`` and 3.202 V at
+``ff_low`` in ``make crossings``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference switch
+     - Corner
+     - SOA events
+     - ``hv_gate_max``
+     - Worst device
+   * - second switch gated by ``en_late``, pull-ups 1 um in series
+     - ``ss_bcs``
+     - 0
+     - 3.2499 V
+     - ``XMREFLATE``, gate to drain
+   * - the same
+     - ``ff_low``
+     - 0
+     - 3.2205 V
+     - ``XMREFLATE``, gate to drain
+   * - the same
+     - ``ss``
+     - 0
+     - 3.2487 V
+     - ``XMREFLATE``, gate to drain
+   * - the same, pull-ups 4 um in series
+     - ``ss_bcs``
+     - 0
+     - 3.2788 V
+     - ``XMREFLATE``, gate to drain
+   * - one switch, gate from a NAND of ``en_hv_b`` and ``en_late_b``
+     - ``ss_bcs``
+     - 0
+     - 3.2428 V
+     - ``XMREFUP``, gate to source
+   * - the same
+     - ``ss``
+     - 0
+     - 3.2403 V
+     - ``XMREFUP``, gate to source
+   * - the same
+     - ``ff_low``
+     - 0
+     - 3.2571 V
+     - ``XMREFUP``, gate to source
+   * - the same
+     - ``ff``
+     - 0
+     - 3.5983 V
+     - ``XMREFUP``, gate to source
+   * - NAND of 1 um devices
+     - ``ss_bcs``
+     - 0
+     - 3.2306 V
+     - ``XMGATEDNTIE``, gate to drain
+   * - the same
+     - ``ss``
+     - 0
+     - 3.2269 V
+     - ``XMGATEDNTIE``, gate to drain
+
+With a switch gated by ``en_late``, the rising ``en_hv`` of a wake kicks ``iref`` to
+3.25 V while that gate sits at 0 V, and wider pull-ups only made the kick larger. With
+the NAND, the falling ``en_hv_b`` kicks the held-low NAND output to -0.105 V through its
+own overlap, 109.34 ns into the ``ss`` run. A NAND of 1 um devices takes ``XMREFUP``
+off the top of the list and leaves the new tie under ``XMGATEDN`` 3 to 5 mV above the
+present design. That tie is the next step. ``Qt_p`` peaks at 1.550 V at ``ss_bcs`` in that
+run. The wake bench, the ``tt`` corner and the other common modes were not run on any
+version, and the 1 um NAND was not run at ``ff`` or ``ff_low``.
