@@ -851,7 +851,63 @@ passives, 3.465 V, 105 C) stops with "timestep too small" 130.9 ns into the run,
 ``en_late`` rises for the second wake, which the clock spends parked in hold. ``tail_sp``
 was falling from 1.75 V to 1.2 V within 0.2 ns as the switch tails started. ngspice names
 ``xqref``, the first HBT of its list, as it did for the stops that the hold-node sinks
-cured. The cause is not found, and the case stays listed with its error.
+cured.
+
+The stop was traced on the run's own netlist, run directly in ngspice with the currents
+of the switch pairs, the cascodes, ``XQREF`` and the npn tails saved. With the clock
+parked in hold through power-down, ``Qh`` and ``Qhc`` are both off, so the cascode emitter
+``hc_p`` sits at 1.87 V, 0.31 V below ``vhc``, where only leakage holds it. When
+``en_late`` rises, the switch tails pull ``tail_sp`` down at 7 V/ns and ``Qh`` turns on
+before ``Qhc`` conducts. At the stop ``Qh_p`` carried 1.6 mA, all of it from the
+capacitance on ``hc_p`` (``Qhc_p`` carried 0.04 mA), and ``hc_p`` was falling through
+1.56 V at 24 V/ns. ``XQREF`` stayed at 0.28 mA. Nothing runs away. In the direct runs that
+went on, ``hc_p`` stopped at 1.37 V within 60 ps as ``Qhc`` took the current, the forward
+Vbc of ``Qh`` peaked at 0.66 V against 0.60 V in steady hold, and ``b_p`` fell from
+2.98 V to 2.29 V and settled near 2.33 V. The stop is therefore the solver failing on a
+sharp but well defined edge. With self-heating off in the extracted ``Qt`` and ``Qh``, as the schematic has it, the run
+stopped at the same instant.
+
+Every slower start of the tails cleared it in the direct runs: ``XCTAILP`` and
+``XCTAILN`` at 0.8 pF, or ``XMLATE4P`` at half or a quarter of its width. The quarter
+width raised ``hv_gate_max`` at tt from 3.3807 V to 3.3853 V and at ss from 3.2236 V to
+3.2271 V, because the lighter ``en_late_b`` took a larger kick above vcc as ``en_hv``
+rises (``XMBASEDNLATE``, gate to source). The trial kept ``XMLATE4P`` at its size and put
+a resistor (rppd w=4u l=7u, about 500 ohm) between its drain and ``en_late``. At ``ff_wcs``
+``en_late`` rises from 10 to 90 % in 1.37 ns instead of 0.60 ns, and ``tail_sp`` falls at
+5.6 V/ns at most. The fall of ``en_late`` goes through ``XMLATE4N`` as before, so the tails
+stop on entering power-down as early as they did. At ff the largest hv gate
+voltage moved from ``XMPBUPTIE`` (gate to drain, 3.546 V in the sign-off run) to
+``XMBASEDNLATE`` (gate to source, 3.5405 V). The runs below are ``signoff sim`` at one
+corner each, on the extracted core. The figures before the change are from the
+sign-off run of commit 7e851d8 and from the crossings record. The resistor is not in the
+netlist yet, because the whole sign-off run and ``make crossings`` could not be run again
+with it in time, and the rows that it could move (wake-up at tt and ss, THD, startup,
+sleep) were not run. The stop stays listed until they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Present design
+     - With the resistor
+   * - stress, ``ff_wcs`` (``benches/crossings.toml``)
+     - stops at 130.9 ns
+     - runs to 200 ns, 0 SOA events, hv gate 3.5459 V (``measure.stress`` on its run folder)
+   * - stress, tt
+     - 0 SOA events, hv gate 3.3807 V
+     - 0 SOA events, hv gate 3.3807 V
+   * - stress, ss
+     - 0 SOA events, hv gate 3.2236 V
+     - 0 SOA events, hv gate 3.2236 V
+   * - stress, ff
+     - 0 SOA events, hv gate 3.546 V
+     - 0 SOA events, hv gate 3.5405 V
+   * - wake, ff
+     - ready after 73.242 ns (error not recorded at ff)
+     - 0.0329 mV, ready after 73.242 ns
+   * - powerdown, ff
+     - 2.8644 uA
+     - 2.8644 uA
 
 The path that lets the input stage go at ``en_hv`` is the gated bias mirror, not
 ``vcasn`` or the replica. ``en_hv`` opens the reference switch ``XMREFON``, and
