@@ -110,7 +110,7 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
      - Rail-driven hv gates hold 3.465 V against a 3.3 V rating.
      - minor
      - Every rail-driven hv device is drawn at L = 0.6 um (NMOS) or 0.5 um (PMOS).
-     - ``stress`` prints the largest hv |Vgs| or |Vgd| (``hv_gate_max``), and the row ``hv_gate``
+     - ``stress`` prints the largest hv gate-source or gate-drain voltage (``hv_gate_max``), and the row ``hv_gate``
        holds it to the 3.3 V maximum of the SG13G2 Process Specification (sections 2.4
        and 2.5): 3.55 V at ff and 3.38 V at tt, missed and pending. Three attempts at
        reduced gate rails, the third with a second device in series in every switch

@@ -34,7 +34,7 @@ extracted core) left only 0.30 V from vcc to the higher output over the record, 
 copy of the source with its drain swept at ss showed the knee there: 0.92 mA at 0.30 V
 against 0.98 mA at 0.6 V, with 2 kohm of output resistance. The source's current then
 moved with the signal. The followers now run at 0.5 mA from sources of half the width,
-and are 400 um wide, so |Vgs| falls from 1.06 V to 0.95 V at ss and the source's knee
+and are 400 um wide, so their gate-source voltage falls from 1.06 V to 0.95 V at ss and the source's knee
 moves down to about 0.2 V. The same run then leaves 0.47 V, and THD went from -58.3 dBc
 to -70.2 dBc. At ff THD went from -54.2 dBc to -60.7 dBc (0.50 V left) and at tt to
 -67.6 dBc (0.49 V). The cost is the followers' gate capacitance on the hold nodes, and
