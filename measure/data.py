@@ -188,3 +188,12 @@ def window_mean(time, values, start, stop):
     y = np.concatenate(([np.interp(start, time, values)], values[inside],
                         [np.interp(stop, time, values)]))
     return float(np.sum((y[1:] + y[:-1]) * np.diff(t)) / 2 / (stop - start))
+
+
+def supply_currents(table, start, stop):
+    """Mean current drawn from each supply between two instants, by source name, in file order."""
+    supplies = table.supplies()
+    if not supplies:
+        raise MeasureError(f"{table.path.name} has no supply current column")
+    time = table.column("time")
+    return {name: -window_mean(time, values, start, stop) for name, values in supplies}

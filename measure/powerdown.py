@@ -3,7 +3,7 @@
 import sys
 
 from measure.cli import Report, main
-from measure.data import MeasureError, read_params, read_table, window_mean
+from measure.data import read_params, read_table, supply_currents
 
 
 def measure(folder):
@@ -11,12 +11,7 @@ def measure(folder):
     params = read_params(folder / "powerdown.params")
     start = params.number("t_start")
     stop = params.number("t_stop")
-    time = table.column("time")
-
-    supplies = table.supplies()
-    if not supplies:
-        raise MeasureError("powerdown.txt has no supply current column")
-    currents = {name: -window_mean(time, values, start, stop) for name, values in supplies}
+    currents = supply_currents(table, start, stop)
     total = sum(currents.values())
 
     report = Report()

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from measure.cli import Report, main
-from measure.data import MeasureError, read_params, read_table, window_mean
+from measure.data import MeasureError, read_params, read_table, supply_currents, window_mean
 
 LIMIT_UA = 5.0
 PERIOD = 10e-9
@@ -49,11 +49,8 @@ def measure(folder):
     time = table.column("time")
     check_cycle(time, table.column("en"), table.column("ready"), 0.0, sleep_at)
 
-    supplies = table.supplies()
-    if not supplies:
-        raise MeasureError("sleep.txt has no supply current column")
-    total = -sum(values for _, values in supplies)
-    currents = {name: -window_mean(time, values, measure_at, stop) for name, values in supplies}
+    currents = supply_currents(table, measure_at, stop)
+    total = -sum(values for _, values in table.supplies())
 
     report = Report()
     report.figures["sleep_current_ua"] = 1e6 * sum(currents.values())

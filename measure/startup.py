@@ -3,7 +3,7 @@
 import sys
 
 from measure.cli import Report, main
-from measure.data import MeasureError, read_params, read_table, window_mean
+from measure.data import read_params, read_table, supply_currents
 from measure.soa import count_violations
 
 
@@ -12,13 +12,7 @@ def measure(folder):
     params = read_params(folder / "startup.params")
     start = params.number("t_start")
     stop = params.number("t_stop")
-    table = read_table(folder / "startup_supply.txt")
-    time = table.column("time")
-
-    supplies = table.supplies()
-    if not supplies:
-        raise MeasureError("startup_supply.txt has no supply current column")
-    currents = {name: -window_mean(time, values, start, stop) for name, values in supplies}
+    currents = supply_currents(read_table(folder / "startup_supply.txt"), start, stop)
 
     report = Report()
     report.figures["startup_soa_violations"] = soa.count
