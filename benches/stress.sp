@@ -2,7 +2,7 @@
 .include ../spice/tha.spice
 .include ../build/logic/tha_control.spice
 
-.param vcm=1.5
+.param vcm=1.5 clock_delay=0
 
 * supplies: power-down until 30 ns (wake in track), again 70 to 107 ns (wake in hold)
 Vcc vcc 0 {vdd}
@@ -32,8 +32,9 @@ Rsrc_p sig_p inp 50
 Rsrc_n sig_n inn 50
 
 * clock: 100 MHz, 30 ps 20-80 % edges (50 ps 0-100 %), clkp high is track
-Vrun_p run_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n)
-Vrun_n run_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n)
+* clock_delay moves the phase in which en_late rises for the first wake
+Vrun_p run_p 0 pulse({vdd-2.15} {vdd-1.75} {clock_delay} 50p 50p 4.95n 10n)
+Vrun_n run_n 0 pulse({vdd-1.75} {vdd-2.15} {clock_delay} 50p 50p 4.95n 10n)
 
 * clock parked at the power-down limits, vcc - 2.3 V and vcc - 1.5 V: in track through
 * the first power-down, running from the wake at 30 ns, in hold from 75 ns through the
@@ -53,9 +54,10 @@ Cload_p outp 0 0.5p
 Cload_n outn 0 0.5p
 
 * no rshunt: a shunt on every node would outweigh the power-down keeper when cold
-* abstol below its 1 pA default: at ff the step size collapsed at the first tail current
+* abstol stays at its 1 pA default: at 0.1 pA ngspice stopped on the hold cascode
+* emitter's 30 V/ns fall as the switch tails start in the hold phase
 * maxwarns: ngspice stops printing SOA lines of a kind after 5 unless told otherwise
-.option method=gear reltol=1e-4 abstol=1e-13 warn=1 maxwarns=1000000
+.option method=gear reltol=1e-4 warn=1 maxwarns=1000000
 .control
 set wr_singlescale
 set wr_vecnames

@@ -163,8 +163,17 @@ XMLATE2P late_sharp late_skew vcc vcc sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=
 XMLATE2N late_sharp late_skew vee vee sg13_hv_nmos w=1u l=0.6u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; light load on late_skew
 XMLATE3P en_late_b late_sharp vcc vcc sg13_hv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; drives XMLATE4 and the precharge switches
 XMLATE3N en_late_b late_sharp vee vee sg13_hv_nmos w=4u l=0.6u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives XMLATE4 and the precharge switches
-XMLATE4P en_late en_late_b vcc vcc sg13_hv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 1 pF of switch gates
+XMLATE4P late_up en_late_b vcc vcc sg13_hv_pmos w=32u l=0.5u ng=4 as=8.48p ad=6.08p ps=50.12u pd=33.52u ; 1 pF of switch gates
 XMLATE4N en_late en_late_b vee vee sg13_hv_nmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; 1 pF of switch gates
+
+* en_late rises through a resistor. Rising in 0.6 ns, it started the switch tails
+* so sharply after a parked hold that ngspice stopped on the cascode emitter's edge.
+XRLATE4 late_up en_late vee rppd w=4u l=7u ; about 500 ohm, 10 to 90 % in about 1.4 ns
+
+* en_late falls with en_hv, not 1.2 ns later at the end of the chain, so the switch
+* tails stop before the input stage lets b and the hold nodes rise. XMLATE4P still
+* conducts for that time, through XRLATE4.
+XMLATEOFF en_late en_hv_b vee vee sg13_hv_nmos w=16u l=0.6u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u ; off through the whole enabled state
 
 * keeper ladder, mid node near vcc - 1.45 V
 XMKP1 keep_top keep_top vcc vcc sg13_hv_pmos w=3u l=1u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; weak inversion, 0.17 uA at ff

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import stress
-from measure.data import MeasureError
+from measure.data import MeasureError, Table
 from measure.netlist import flatten, read_netlist
 from measure.soa import log_warnings
 
@@ -50,7 +50,7 @@ def test_soa_count(tmp_path, changes, count, gate):
     # run.log warns of Vce on x1.xcore.xqf_p and x1.xq2; reverse Vbe of x1.xq2 is 1.2 V, and
     # 4.7 V on vcc puts 3.9 V across both collector-base junctions
     case_run(tmp_path, **changes)
-    report = stress.measure(tmp_path)
+    report = stress.breakdown(tmp_path)[0]
     assert report.figures["soa_violations"] == count
     # gate 0.5 V, source at most 1.7 V, drain em at most 2.0 V (1.8 V)
     assert report.figures["hv_gate_max"] == pytest.approx(gate)
@@ -82,7 +82,7 @@ def test_stress_failures(tmp_path, damage, message):
     case_run(tmp_path)
     damage(tmp_path)
     with pytest.raises(MeasureError, match=message):
-        stress.measure(tmp_path)
+        stress.breakdown(tmp_path)[0]
 
 
 DECK = """hv gate stress
@@ -120,7 +120,7 @@ def test_hv_gate_source_worst_device(tmp_path, first, second):
     assert [(device.path, device.nodes) for device in devices] == [
         ("xm1", ["d", "g1", "s1", "vee"]), ("xm2", ["d", "g2", "s2", "vee"]),
         ("xbuf.xq", ["d", "g1", "xbuf.inner", "0"])]
-    report = stress.measure(tmp_path)
+    report = stress.breakdown(tmp_path)[0]
     assert report.figures["hv_gate_max"] == pytest.approx(3.1)
     assert report.figures["soa_violations"] == 0
     worst = "xm2, gate to source" if second > first else "xm1, gate to source"
@@ -134,7 +134,7 @@ def test_hv_gate_to_drain_counts(tmp_path, drain):
     (tmp_path / "run.log").write_text("no warnings\n")
     write_nodes(tmp_path, {"d": [0, drain, 0, 0], "vee": [0.0] * 4, "g1": [0.2, 0, 0, 0], "s1": [0.0] * 4,
                            "g2": [0.0] * 4, "s2": [0, 0, 0, 2.0], "xbuf.inner": [0.0] * 4})
-    report = stress.measure(tmp_path)
+    report = stress.breakdown(tmp_path)[0]
     assert report.figures["hv_gate_max"] == pytest.approx(abs(drain))
     assert "gate to drain" in report.notes[-1]
 
@@ -146,3 +146,42 @@ def test_include_outside_run_folder_fails(tmp_path):
     (tmp_path / "cells.spice").write_text(CELLS)
     with pytest.raises(MeasureError, match="outside the run folder"):
         read_netlist(folder / "run.sp", folder)
+
+
+# wake timing: a 10 ns clock that runs from 0 to 60 ns and is then parked in hold,
+# en high from 20 to 60 ns and from 80 ns, en_late rising at the instants given
+
+def wake_table(late_rises, clock_stop=60e-9, wakes=((20e-9, 60e-9), (80e-9, 1.0))):
+    time = np.arange(0, 150e-9, 10e-12)
+    supply = np.full(time.size, 3.3)
+    phase = np.mod(time, 10e-9)
+    running = time < clock_stop
+    clkp = np.where(running & (phase < 5e-9), 1.55, 1.15)
+    clkn = np.where(running & (phase < 5e-9), 1.15, 1.55)
+    enable = np.zeros(time.size)
+    for start, stop in wakes:
+        enable[(time >= start) & (time < stop)] = 1.2
+    late = np.zeros(time.size)
+    for moment, (start, stop) in zip(late_rises, wakes):
+        late[(time >= moment) & (time < stop)] = 3.3
+    columns = {"time": time, "v(vcc)": supply, "v(en)": enable, "v(clkp)": clkp, "v(clkn)": clkn,
+               f"v({stress.LATE_NODE})": late}
+    return Table("stress.txt", columns)
+
+
+@pytest.mark.parametrize("moment, phase", [(37.3e-9, 7.3e-9), (42.1e-9, 2.1e-9)])
+def test_running_wake_phase(moment, phase):
+    assert stress.running_wake_phase(wake_table([moment, 100e-9])) == pytest.approx(phase, abs=20e-12)
+
+
+@pytest.mark.parametrize("table, message", [
+    (wake_table([37.3e-9]), r"exactly once after the wake at (79.99|80.00) ns"),
+    (wake_table([]), r"exactly once after the wake at (19.99|20.00) ns"),
+    (wake_table([37.3e-9, 100e-9], clock_stop=150e-9), "2 rises of en_late"),
+    (wake_table([37.3e-9, 100e-9], clock_stop=25e-9), "0 rises of en_late"),
+    (wake_table([37.3e-9, 100e-9], clock_stop=0), "the clock never toggles"),
+    (wake_table([], wakes=()), "en never rises"),
+])
+def test_running_wake_failures(table, message):
+    with pytest.raises(MeasureError, match=message):
+        stress.running_wake_phase(table)
