@@ -99,7 +99,9 @@ echo "temp_c $temp" >> noise.params
 
 * output buffer's own noise in hold
 * This is the second noise analysis of the run, so its plots are noise3 and noise4.
-noise v(outp,outn) vsig_p dec 20 1e6 20e9 1
+* Swept to 2 THz, because the hv PMOS devices' gate, junction and well resistances reach
+* the outputs through their capacitances and the sum settles only there.
+noise v(outp,outn) vsig_p dec 20 1e6 2e12 1
 setplot noise3
 wrdata noise_hold.txt onoise_spectrum
 setplot noise4

@@ -219,8 +219,8 @@ input's slope. Pedestal (a polynomial in the held value), droop over the 4.5 ns 
 hold-mode feedthrough of the input's change since the hold edge, aperture jitter (the
 slope times a normal timing error) and noise are added on top. The noise is the
 estimate of the ``noise`` bench (track-mode ``.noise`` at the hold nodes, integrated until
-it has settled and so holding kT/C, and the output buffer in hold), because ngspice has no
-periodic noise analysis.
+it has settled and so holding kT/C, and the output buffer in hold, also integrated until it
+has settled), because ngspice has no periodic noise analysis.
 
 The model bench fits every parameter from whole-circuit runs at the corner (a DC sweep
 and an AC run in track, one transient with four tones between 0.11 and 1.44 GHz that
@@ -266,7 +266,7 @@ Two stretch rows are missed. They are printed and gate nothing:
 - Output noise misses 400 uV at every corner. ngspice has no periodic noise analysis, so
   the figure is an estimate: the track-mode ``.noise`` at the hold nodes integrated to
   200 GHz, where it has settled and already holds kT/C, plus the output buffer's own noise
-  in hold. The specification's recipe (20 GHz plus kT/C) misses too. The split input tails
-  dominate it.
+  in hold integrated to 2 THz, where that has settled. The specification's recipe (20 GHz
+  plus kT/C) misses too. The split input tails dominate it.
 - The untrimmed pedestal passes 3 mV in some of the 10 mismatch samples. The spread
   comes from the switch pairs and then the followers.

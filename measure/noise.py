@@ -25,8 +25,13 @@ TOTAL_TOLERANCE = 0.01
 # 27 GHz. That integral already holds the follower's own noise on the hold capacitance,
 # its kT/C, which is therefore not added again. The limit of the specification's
 # estimate (20 GHz, plus kT/C) is printed beside it.
-SETTLED_FROM = 100e9
+TRACK_SETTLED_FROM = 100e9
 SPEC_LIMIT = 20e9
+
+# The output buffer's density in hold falls only as f^-0.5 to f^-0.9 from 10 GHz to 2 THz,
+# because the gate, junction and well resistances of its hv PMOS devices reach the
+# outputs through their own capacitances. We sweep it to 2 THz and print it at 1 THz too.
+HOLD_SETTLED_FROM = 1e12
 
 
 def read_spectrum(path):
@@ -178,13 +183,21 @@ def hold_probe(params):
 def measure(folder):
     params = read_params(folder / "noise.params")
     frequency, density = read_spectrum(folder / "noise_track.txt")
-    if frequency[-1] < SETTLED_FROM:
+    if frequency[-1] <= TRACK_SETTLED_FROM:
         raise MeasureError(f"noise_track.txt ends at {frequency[-1]:.3g} Hz, "
-                           f"short of {SETTLED_FROM:.3g} Hz")
+                           f"short of {TRACK_SETTLED_FROM:.3g} Hz")
     track = integrated(frequency, density)
-    track_settling = integrated(frequency, density, SETTLED_FROM)
+    track_settling = integrated(frequency, density, TRACK_SETTLED_FROM)
     track_spec = integrated(frequency, density, SPEC_LIMIT)
-    hold = integrated(*read_spectrum(folder / "noise_hold.txt"))
+
+    hold_frequency, hold_density = read_spectrum(folder / "noise_hold.txt")
+    if hold_frequency[-1] <= HOLD_SETTLED_FROM:
+        raise MeasureError(f"noise_hold.txt ends at {hold_frequency[-1]:.3g} Hz, "
+                           f"short of {HOLD_SETTLED_FROM:.3g} Hz")
+    hold = integrated(hold_frequency, hold_density)
+    hold_settling = integrated(hold_frequency, hold_density, HOLD_SETTLED_FROM)
+    hold_spec = integrated(hold_frequency, hold_density, SPEC_LIMIT)
+
     capacitance, gain = hold_probe(params)
 
     kelvin = corner_temperature(params) + ZERO_CELSIUS
@@ -198,16 +211,18 @@ def measure(folder):
     report.figures["output_noise_uv"] = 1e6 * np.sqrt(track_out + hold)
     report.figures["track_noise_uv"] = 1e6 * np.sqrt(track_out)
     report.figures["track_noise_100ghz_uv"] = 1e6 * gain * np.sqrt(track_settling)
-    report.figures["noise_20ghz_ktc_uv"] = 1e6 * np.sqrt(gain ** 2 * (track_spec + sampled) + hold)
+    report.figures["noise_20ghz_ktc_uv"] = 1e6 * np.sqrt(gain ** 2 * (track_spec + sampled) + hold_spec)
     report.figures["ktc_noise_uv"] = 1e6 * np.sqrt(ktc_out)
     report.figures["hold_noise_uv"] = 1e6 * np.sqrt(hold)
+    report.figures["hold_noise_1thz_uv"] = 1e6 * np.sqrt(hold_settling)
     report.figures["c_hold_p_pf"] = 1e12 * capacitance["p"]
     report.figures["c_hold_n_pf"] = 1e12 * capacitance["n"]
     report.figures["gain_hold_to_out"] = gain
 
     report.notes.append(f"estimate: track-mode .noise at the hold nodes over {frequency[0]:.3g} Hz "
                         f"to {frequency[-1]:.3g} Hz times the hold-to-output gain {gain:.4f}, "
-                        f"plus the outputs' own noise in hold; all in uV rms at the output")
+                        f"plus the outputs' own noise in hold over {hold_frequency[0]:.3g} Hz "
+                        f"to {hold_frequency[-1]:.3g} Hz; all in uV rms at the output")
     report.notes.append(f"hold capacitance from the probe run: h_p {1e12 * capacitance['p']:.4f} pF, "
                         f"h_n {1e12 * capacitance['n']:.4f} pF, at {kelvin - ZERO_CELSIUS:g} C")
 
@@ -220,11 +235,15 @@ def measure(folder):
     report.notes.append(f"hold at the output {1e6 * total:.4g} uV rms (ngspice total), largest devices:")
     for name, value in devices[:LISTED_HOLD]:
         report.notes.append(f"  hold {short(name)} {1e6 * value:.4g} uV rms")
-    report.notes.append(f"track-mode part up to {SETTLED_FROM:.3g} Hz "
+    report.notes.append(f"track-mode part up to {TRACK_SETTLED_FROM:.3g} Hz "
                         f"{1e6 * gain * np.sqrt(track_settling):.4g} uV, "
                         f"up to {frequency[-1]:.3g} Hz {1e6 * np.sqrt(track_out):.4g} uV; "
                         f"kT/C ({1e6 * np.sqrt(ktc_out):.4g} uV) is part of it and not added")
-    report.notes.append(f"the specification's estimate, track-mode to {SPEC_LIMIT:.3g} Hz plus kT/C, "
+    report.notes.append(f"hold-mode part up to {SPEC_LIMIT:.3g} Hz {1e6 * np.sqrt(hold_spec):.4g} uV, "
+                        f"up to {HOLD_SETTLED_FROM:.3g} Hz {1e6 * np.sqrt(hold_settling):.4g} uV, "
+                        f"up to {hold_frequency[-1]:.3g} Hz {1e6 * np.sqrt(hold):.4g} uV")
+    report.notes.append(f"the specification's estimate, track-mode to {SPEC_LIMIT:.3g} Hz plus kT/C "
+                        f"and the hold-mode part to the same limit, "
                         f"is {report.figures['noise_20ghz_ktc_uv']:.4g} uV")
     return report
 

@@ -261,8 +261,8 @@ def dynamic(parameters, tones, hold_edges, values, terms=SLEW_TERMS):
 def noise(folder):
     """Sampled output noise from the noise run, as the noise bench takes it: track-mode noise
     at the hold nodes, settled, through the hold-to-output gain, plus the output buffer's own
-    noise in hold. The settled track noise holds kT/C, which is given apart but not added.
-    An estimate, since ngspice has no periodic noise analysis."""
+    noise in hold, settled too. The settled track noise holds kT/C, which is given apart but
+    not added. An estimate, since ngspice has no periodic noise analysis."""
     figures = noise_bench.measure(folder).figures
     celsius = noise_bench.corner_temperature(read_params(folder / "noise.params"))
     ktc = ktc_rms(1e-12 * figures["c_hold_p_pf"], 1e-12 * figures["c_hold_n_pf"], celsius)

@@ -36,7 +36,7 @@ def probe_lines(c_p=1.2e-12, c_n=1.0e-12, gain=0.9, current=1.0):
 def write_noise(folder, lines=None, temperature="temp_c 27"):
     spectrum(folder / "noise_track.txt", [1e6, 1e9, 1e10, 2e10, 1e11, 2e11],
              [2e-8, 2e-8, 1e-8, 1e-8, 2e-9, 0.0])
-    spectrum(folder / "noise_hold.txt", [1e6, 2e10], [5e-9, 5e-9])
+    spectrum(folder / "noise_hold.txt", [1e6, 2e10, 1e12, 2e12], [5e-9, 5e-9, 1e-9, 0.0])
     lines = probe_lines() if lines is None else lines
     text = "\n".join(lines + [f"f_probe {F_PROBE:g}", "i_probe 1", temperature]) + "\n"
     (folder / "noise.params").write_text(text)
@@ -51,7 +51,9 @@ def test_known_answer(tmp_path):
     to_100ghz = to_20ghz + 0.52e-16 * 8e10
     track = to_100ghz + 0.02e-16 * 1e11
     ktc = 1.380649e-23 * KELVIN * (1 / 1.2e-12 + 1 / 1.0e-12)
-    hold = 25e-18 * (2e10 - 1e6)
+    hold_20ghz = 25e-18 * (2e10 - 1e6)
+    hold_1thz = hold_20ghz + 13e-18 * 9.8e11
+    hold = hold_1thz + 0.5e-18 * 1e12
     assert figures["c_hold_p_pf"] == pytest.approx(1.2, rel=1e-6)
     assert figures["c_hold_n_pf"] == pytest.approx(1.0, rel=1e-6)
     assert figures["gain_hold_to_out"] == pytest.approx(0.9, rel=1e-9)
@@ -59,10 +61,12 @@ def test_known_answer(tmp_path):
     assert figures["track_noise_100ghz_uv"] == pytest.approx(1e6 * 0.9 * np.sqrt(to_100ghz), rel=1e-6)
     assert figures["ktc_noise_uv"] == pytest.approx(1e6 * 0.9 * np.sqrt(ktc), rel=1e-6)
     assert figures["hold_noise_uv"] == pytest.approx(1e6 * np.sqrt(hold), rel=1e-6)
+    assert figures["hold_noise_1thz_uv"] == pytest.approx(1e6 * np.sqrt(hold_1thz), rel=1e-6)
     # kT/C is part of the settled track-mode sum, so it counts once
     expected = 1e6 * np.sqrt(0.81 * track + hold)
     assert figures["output_noise_uv"] == pytest.approx(expected, rel=1e-6)
-    literal = 1e6 * np.sqrt(0.81 * (to_20ghz + ktc) + hold)
+    # the specification's estimate takes both spectra to 20 GHz
+    literal = 1e6 * np.sqrt(0.81 * (to_20ghz + ktc) + hold_20ghz)
     assert figures["noise_20ghz_ktc_uv"] == pytest.approx(literal, rel=1e-6)
 
 
@@ -77,8 +81,22 @@ def test_limit_inside_a_segment():
 def test_short_sweep_fails(tmp_path):
     write_noise(tmp_path)
     spectrum(tmp_path / "noise_track.txt", [1e6, 1e9, 2e10], [2e-8, 2e-8, 1e-8])
-    with pytest.raises(MeasureError, match="short of"):
+    with pytest.raises(MeasureError, match="noise_track.txt ends at 2e.10 Hz, short of"):
         noise.measure(tmp_path)
+
+
+@pytest.mark.parametrize("end", [2e10, 2e11, 1e12])
+def test_short_hold_sweep_fails(tmp_path, end):
+    write_noise(tmp_path)
+    spectrum(tmp_path / "noise_hold.txt", [1e6, end], [5e-9, 5e-9])
+    with pytest.raises(MeasureError, match="noise_hold.txt ends at .* short of 1e.12 Hz"):
+        noise.measure(tmp_path)
+
+
+def test_hold_limits_printed(tmp_path):
+    write_noise(tmp_path)
+    notes = noise.measure(tmp_path).notes
+    assert "hold-mode part up to 2e+10 Hz 707.1 uV, up to 1e+12 Hz 3639 uV, up to 2e+12 Hz 3707 uV" in notes
 
 
 def test_capacitance_printed(tmp_path):
@@ -170,7 +188,7 @@ def test_garbled_contributions_fail(tmp_path, contributions, message):
 
 def test_garbled_spectrum_fails(tmp_path):
     write_noise(tmp_path)
-    spectrum(tmp_path / "noise_hold.txt", [1e6, 2e10], [5e-9, -5e-9])
+    spectrum(tmp_path / "noise_hold.txt", [1e6, 2e10, 2e12], [5e-9, -5e-9, 0.0])
     with pytest.raises(MeasureError, match="negative"):
         noise.measure(tmp_path)
 

@@ -71,7 +71,7 @@ The error-and-noise model (`model/`) is fitted at tt from whole-circuit runs tha
 
 Four faults are planted, each a patch applied to a copy: the base line strapped over the hold node in the layout (core configuration, feedthrough), dummy drive followers that are not crossed (feedthrough), switch tails drawn with 25 mirror units instead of 45 (the model's THD), and a synchroniser cleared by reset alone (the logic bench). signoff caught each one in the run above.
 
-The noise figure is an estimate, because ngspice has no periodic noise analysis. It is the track-mode `.noise` at the hold nodes, integrated to 200 GHz and scaled to the output, plus the output buffer's own noise in hold. The held sample keeps the track-mode noise of the instant it was taken, so the integral must reach past the follower's emitter pole near 27 GHz, and the bench prints it at 100 GHz as well to show that it has settled. That sum already holds the follower's kT/C on the hold capacitance, so kT/C is not added again. The specification's recipe, track-mode noise to 20 GHz plus kT/C, is printed beside it as `noise_20ghz_ktc_uv`. Feedthrough is referred to the track-mode output at the same frequency, so the buffer's roll-off at 1 GHz does not flatter it.
+The noise figure is an estimate, because ngspice has no periodic noise analysis. It is the track-mode `.noise` at the hold nodes, integrated to 200 GHz and scaled to the output, plus the output buffer's own noise in hold, integrated to 2 THz. The held sample keeps the track-mode noise of the instant it was taken, so the integral must reach past the follower's emitter pole near 27 GHz, and the bench prints it at 100 GHz as well to show that it has settled. That sum already holds the follower's kT/C on the hold capacitance, so kT/C is not added again. The buffer's noise in hold falls much more slowly, because the gate, junction and well resistances of its hv PMOS devices reach the outputs through their own capacitances, so its sweep goes on to 2 THz and the bench prints it at 1 THz as well. The specification's recipe, track-mode noise to 20 GHz plus kT/C, with the buffer's noise in hold also taken to 20 GHz, is printed beside it as `noise_20ghz_ktc_uv`. Feedthrough is referred to the track-mode output at the same frequency, so the buffer's roll-off at 1 GHz does not flatter it.
 
 The corner crossings (slow and cold, fast and hot at low supply, cold at high supply with both domains high, passives against transistors, input common mode at 1.45 V and 1.55 V, and the worst THD mismatch seed at ff) are run by `make crossings` outside CI and recorded in `runs/crossings.txt`, last on commit 8e82e50, which holds the present circuits. Every bandwidth, peaking, feedthrough, power-down, wake-up, THD and output-headroom figure is met there. The SOA count is 0 at every crossing but two, where the track switch `Qt_p` passes 1.6 V for under 0.5 ns on entering power-down (ff at 3.135 V, and ss with the bcs passives), and the stress run at ff with the wcs passives stops in ngspice as the switch tails start in its second wake. `signoff/pending` lists them.
 
