@@ -1,17 +1,30 @@
 # Track-and-hold on IHP SG13G2: tests, benches and sign-off
 
-PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-STAMP := build/.python-deps
 
-.PHONY: all check test signoff layout logic-netlist logic flow datasheet spectra picture capture optable crossings clean
+# Python packages
+# A distribution's own python3 refuses pip install (PEP 668), so the packages go into a
+# virtual environment under build/. Its bin comes first on PATH for everything make starts,
+# because signoff runs the benches' "python3 -m ..." lines through the PATH it inherits.
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+STAMP := $(VENV)/.installed
+ifeq ($(filter $(VENV)/bin,$(subst :, ,$(PATH))),)
+export PATH := $(VENV)/bin:$(PATH)
+endif
+
+.PHONY: all check test venv signoff layout logic-netlist logic flow datasheet spectra picture capture optable crossings clean
 
 all: check
 
+venv: $(STAMP)
+
+# The old environment goes first, so that python3 below is the one found on PATH after it.
 $(STAMP): requirements.txt
-	mkdir -p build
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
 
 test: $(STAMP)
@@ -66,7 +79,7 @@ $(LAYOUT_DIR)/tha_core.gds: layout/tha_core.tcl $(DEVICE_GDS)
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 logic-netlist: build/logic/tha_control.spice
 
-build/logic/tha_control.spice: rtl/tha_control.sv rtl/synth.tcl rtl/spice_netlist.py
+build/logic/tha_control.spice: rtl/tha_control.sv rtl/synth.tcl rtl/spice_netlist.py | $(STAMP)
 	mkdir -p build/logic
 	SYNTH_OUT=build/logic yosys -q -l build/logic/synth.log -c rtl/synth.tcl
 	$(PYTHON) rtl/spice_netlist.py build/logic/tha_control.json $(STDCELL_SPICE) tha_control $@

@@ -79,7 +79,7 @@ The `sleep` bench wakes the block, runs it, returns it to power-down with the sa
 
 ## Using it
 
-Two commands do everything, including the set-up of the Python packages that the project imports (`requirements.txt`, installed by a make prerequisite):
+Two commands do everything, including the set-up of the Python packages that the project imports (`requirements.txt`). A make prerequisite installs them into a virtual environment in `build/venv`, made from the `python3` found on the PATH, and every command that make starts finds that environment's `python3` first on its PATH:
 
 | Command | What it does |
 |---|---|
