@@ -50,8 +50,8 @@ Rsrc_n sig_n inn 50
 * clock: the capture clock until tpark, inside a hold phase, then parked in hold
 Vtick_p tick_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n)
 Vtick_n tick_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n)
-Bclk_p ck_p 0 v = time < {tpark} ? v(tick_p) : {vdd-2.15}
-Bclk_n ck_n 0 v = time < {tpark} ? v(tick_n) : {vdd-1.75}
+Bclk_p ck_p 0 v = time < ({tpark}) ? v(tick_p) : ({vdd-2.15})
+Bclk_n ck_n 0 v = time < ({tpark}) ? v(tick_n) : ({vdd-1.75})
 Rclk_p ck_p clkp 50
 Rclk_n ck_n clkn 50
 

@@ -37,8 +37,8 @@ Rsrc_n sig_n inn 50
 Vrun_p run_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n)
 Vrun_n run_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n)
 Vpark park 0 pwl(0 0 {tsleep+10n} 0 {tsleep+12n} 1)
-Bclk_p ck_p 0 v = v(park) * {vdd-2.15} + (1 - v(park)) * v(run_p)
-Bclk_n ck_n 0 v = v(park) * {vdd-1.75} + (1 - v(park)) * v(run_n)
+Bclk_p ck_p 0 v = v(park) * ({vdd-2.15}) + (1 - v(park)) * v(run_p)
+Bclk_n ck_n 0 v = v(park) * ({vdd-1.75}) + (1 - v(park)) * v(run_n)
 Rclk_p ck_p clkp 50
 Rclk_n ck_n clkn 50
 

@@ -19,8 +19,8 @@ XMref_diode refg refg refbias refbias sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2
 XMref iref refg refsup refsup sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 
 * input at common mode, scaled to vcc as its own driver would come up with it
-Bin_p sig_p 0 v = v(vcc) * {vcm/vdd}
-Bin_n sig_n 0 v = v(vcc) * {vcm/vdd}
+Bin_p sig_p 0 v = v(vcc) * ({vcm/vdd})
+Bin_n sig_n 0 v = v(vcc) * ({vcm/vdd})
 Rsrc_p sig_p inp 50
 Rsrc_n sig_n inn 50
 
