@@ -6,6 +6,7 @@
 .csparam tsleep={tsleep}
 .csparam tstop={tstop}
 .csparam tmeasure={tmeasure}
+.csparam vdd={vdd}
 
 * supplies
 Vcc vcc 0 {vdd}
@@ -49,16 +50,24 @@ Cload_n outn 0 0.5p
 * no rshunt: a shunt on every node would outweigh the power-down keeper when cold
 * The largest step is 1 ns: the figure is a current averaged over half a
 * microsecond, and the clock edges still set the steps while the block runs.
-.option method=gear reltol=1e-4
+* maxwarns: ngspice stops printing SOA lines of a kind after 5 unless told otherwise
+.option method=gear reltol=1e-4 warn=1 maxwarns=1000000
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vcc) i(vlogic) i(vrefsup) v(en) v(ready)
+save v(clkp) v(clkn) v(inp) v(inn) v(outp) v(outn)
+* every HBT terminal, for the reverse Vbe and Vcb check
+save xdut.b_p xdut.b_n xdut.d_p xdut.d_n xdut.h_p xdut.h_n xdut.vcf xdut.vhc xdut.vcasn
+save xdut.tail_p xdut.tail_n xdut.tail_sp xdut.tail_sn xdut.xcore.hc_p xdut.xcore.hc_n
+save xdut.xbuf.col_p xdut.xbuf.col_n xdut.xbuf.rep xdut.xbuf.em
+save xdut.xbias.npn_base xdut.xbias.ref_emitter xdut.xbias.tail_p_emitter xdut.xbias.tail_n_emitter
 tran 20p $&tstop 0 1n
-wrdata sleep.txt i(vcc) i(vlogic) i(vrefsup) v(en) v(ready)
+wrdata sleep.txt all
 echo "t_sleep $&tsleep" > sleep.params
 echo "t_measure $&tmeasure" >> sleep.params
 echo "t_stop $&tstop" >> sleep.params
+echo "vdd $&vdd" >> sleep.params
 rusage time > cputime.txt
 .endc
 .end
