@@ -61,7 +61,7 @@ Sources: _extracted core_ is the whole circuit with `tha_core` simulated from it
 
 <!-- end of the results table -->
 
-The core configuration also passed the kit's DRC with no error and LVS with a match, and its planted layout fault was caught. The drawn core is described in the layout document (Drawn sampling core). The rows `startup_soa`, `startup_current`, `sleep_current`, `output_headroom`, `hv_gate`, `model_thd` and `wake_ready` are the project's own, beyond the specification.
+The core configuration also passed the kit's DRC with no error and LVS with a match, and its planted layout fault was caught. The drawn core is described in the layout document (Drawn sampling core). The rows `startup_soa`, `startup_current`, `sleep_current`, `sleep_soa`, `output_headroom`, `hv_gate`, `model_thd` and `wake_ready` are the project's own, beyond the specification.
 
 No HBT passes its limits at tt, ss or ff. The hold-switch cascodes `Qhc` are npn13G2v, rated 2.2 V, because on entering power-down their collectors follow `b` to vcc within 2 ns while their emitters lag, which took the npn13G2 that stood there before past 1.6 V (design failures, Hold cascodes over 1.6 V on npn13G2). The gate-voltage row misses because every hv gate that the level shifter and the bias logic drive from rail to rail sees the whole supply, and the stress bench takes the gate voltage to the drain as well as to the source. Three attempts at reduced gate rails are recorded, the third with a second hv device in series in every switch that blocks the supply, and none kept an operating point in every deck (design failures, hv MOS gates over the process rating). The row stays open with its best figure, 3.55 V at ff.
 
