@@ -35,9 +35,12 @@ Rsrc_n sig_n inn 50
 
 * sample clock: 100 MHz, 30 ps 20-80 % edges, clkp high is track; parked in hold
 * over 2 ns from 10 ns after the sleep, which the pins allow in power-down
-Vrun_p run_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n)
-Vrun_n run_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n)
-Vpark park 0 pwl(0 0 {tsleep+10n} 0 {tsleep+12n} 1)
+* The running clock stops after the period that holds the park, because its edges
+* would otherwise set the steps through the whole sleep at no change of the pins.
+.param tpark={tsleep+10n} nclock={ceil((tpark+2n)/10n)}
+Vrun_p run_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n {nclock})
+Vrun_n run_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n {nclock})
+Vpark park 0 pwl(0 0 {tpark} 0 {tpark+2n} 1)
 Bclk_p ck_p 0 v = v(park) * ({vdd-2.15}) + (1 - v(park)) * v(run_p)
 Bclk_n ck_n 0 v = v(park) * ({vdd-1.75}) + (1 - v(park)) * v(run_n)
 Rclk_p ck_p clkp 50
