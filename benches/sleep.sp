@@ -6,6 +6,7 @@
 .csparam tsleep={tsleep}
 .csparam tstop={tstop}
 .csparam tmeasure={tmeasure}
+.csparam vdd={vdd}
 
 * supplies
 Vcc vcc 0 {vdd}
@@ -34,11 +35,14 @@ Rsrc_n sig_n inn 50
 
 * sample clock: 100 MHz, 30 ps 20-80 % edges, clkp high is track; parked in hold
 * over 2 ns from 10 ns after the sleep, which the pins allow in power-down
-Vrun_p run_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n)
-Vrun_n run_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n)
-Vpark park 0 pwl(0 0 {tsleep+10n} 0 {tsleep+12n} 1)
-Bclk_p ck_p 0 v = v(park) * {vdd-2.15} + (1 - v(park)) * v(run_p)
-Bclk_n ck_n 0 v = v(park) * {vdd-1.75} + (1 - v(park)) * v(run_n)
+* The running clock stops after the period that holds the park, because its edges
+* would otherwise set the steps through the whole sleep at no change of the pins.
+.param tpark={tsleep+10n} nclock={ceil((tpark+2n)/10n)}
+Vrun_p run_p 0 pulse({vdd-2.15} {vdd-1.75} 0 50p 50p 4.95n 10n {nclock})
+Vrun_n run_n 0 pulse({vdd-1.75} {vdd-2.15} 0 50p 50p 4.95n 10n {nclock})
+Vpark park 0 pwl(0 0 {tpark} 0 {tpark+2n} 1)
+Bclk_p ck_p 0 v = v(park) * ({vdd-2.15}) + (1 - v(park)) * v(run_p)
+Bclk_n ck_n 0 v = v(park) * ({vdd-1.75}) + (1 - v(park)) * v(run_n)
 Rclk_p ck_p clkp 50
 Rclk_n ck_n clkn 50
 
@@ -49,16 +53,24 @@ Cload_n outn 0 0.5p
 * no rshunt: a shunt on every node would outweigh the power-down keeper when cold
 * The largest step is 1 ns: the figure is a current averaged over half a
 * microsecond, and the clock edges still set the steps while the block runs.
-.option method=gear reltol=1e-4
+* maxwarns: ngspice stops printing SOA lines of a kind after 5 unless told otherwise
+.option method=gear reltol=1e-4 warn=1 maxwarns=1000000
 .control
 set wr_singlescale
 set wr_vecnames
 save i(vcc) i(vlogic) i(vrefsup) v(en) v(ready)
+save v(clkp) v(clkn) v(inp) v(inn) v(outp) v(outn)
+* every HBT terminal, for the reverse Vbe and Vcb check
+save xdut.b_p xdut.b_n xdut.d_p xdut.d_n xdut.h_p xdut.h_n xdut.vcf xdut.vhc xdut.vcasn
+save xdut.tail_p xdut.tail_n xdut.tail_sp xdut.tail_sn xdut.xcore.hc_p xdut.xcore.hc_n
+save xdut.xbuf.col_p xdut.xbuf.col_n xdut.xbuf.rep xdut.xbuf.em
+save xdut.xbias.npn_base xdut.xbias.ref_emitter xdut.xbias.tail_p_emitter xdut.xbias.tail_n_emitter
 tran 20p $&tstop 0 1n
-wrdata sleep.txt i(vcc) i(vlogic) i(vrefsup) v(en) v(ready)
+wrdata sleep.txt all
 echo "t_sleep $&tsleep" > sleep.params
 echo "t_measure $&tmeasure" >> sleep.params
 echo "t_stop $&tstop" >> sleep.params
+echo "vdd $&vdd" >> sleep.params
 rusage time > cputime.txt
 .endc
 .end
