@@ -17,7 +17,11 @@ MIN_STATIC_POINTS = 40
 MIN_STATIC_SPAN = 0.3
 
 # x**i u**j of the slew term: the odd ones make HD3, the even ones HD2 when the sides differ
-SLEW_TERMS = ((2, 1), (1, 2), (0, 3), (1, 1), (0, 2))
+# Only odd terms are fitted. The sides match at the corner where the model is fitted, and
+# even terms there fitted the held samples' numerical noise, with errors as large as their
+# values, and predicted an HD2 near -78 dBc that the transistor capture does not show.
+SLEW_TERMS = ((2, 1), (1, 2), (0, 3))
+ALL_SLEW_TERMS = SLEW_TERMS + ((1, 1), (0, 2))
 
 # the source of the sines run is rebuilt from its parameters and must match its record
 SOURCE_TOLERANCE = 1e-4

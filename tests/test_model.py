@@ -181,7 +181,8 @@ def test_dynamic_fit_recovers_known_parameters():
                   pedestal=[1.5e-3, -0.04, 0.002, -0.03],
                   slew=[[2, 1, 0.01], [1, 2, -0.004], [0, 3, 0.006], [1, 1, 0.0], [0, 2, 0.001]])
     values = held_samples(truth, tones, edges)
-    fitted, result = fit.dynamic(ideal(static=static, pedestal=[0.0] * 4), tones, edges, values)
+    fitted, result = fit.dynamic(ideal(static=static, pedestal=[0.0] * 4), tones, edges, values,
+                                 terms=fit.ALL_SLEW_TERMS)
     assert fitted.aperture_delay == pytest.approx(-7e-12, abs=1e-15)
     assert fitted.sampling_real == pytest.approx(truth.sampling_real, abs=1e-7)
     assert fitted.sampling_imag == pytest.approx(truth.sampling_imag, abs=1e-7)
@@ -191,6 +192,13 @@ def test_dynamic_fit_recovers_known_parameters():
         assert fc == pytest.approx(c, abs=1e-6)
     assert result.residual_rms < 1e-9
     assert result.errors["slew_x0_u3"] < 1e-6
+
+
+def test_default_slew_terms_are_odd():
+    # a fully differential circuit with matched sides has no even-order held error
+    assert fit.SLEW_TERMS
+    assert all((i + j) % 2 == 1 for i, j in fit.SLEW_TERMS)
+    assert set(fit.SLEW_TERMS) < set(fit.ALL_SLEW_TERMS)
 
 
 def test_dynamic_fit_needs_more_samples_than_unknowns():
