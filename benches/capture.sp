@@ -44,7 +44,9 @@ Cload_n outn 0 0.5p
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clkp) v(clkn) i(vcc) i(vlogic) i(vrefsup)
-tran 5p 372n 0 5p
+* Steps of at most 10 ps, a hundred a period at 1 GHz: at tt the THD moved by 0.1 dB
+* from 5 ps and the 15.625 MHz SINAD by 0.12 dB, and 20 ps moved the THD by 1.7 dB.
+tran 5p 372n 0 10p
 wrdata capture.txt v(outp) v(outn) v(clkp) v(clkn) i(vcc) i(vlogic) i(vrefsup)
 set numdgt=12
 print fin fs nsamples > capture.params

@@ -37,7 +37,8 @@ Cload_n outn 0 0.5p
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clkp) v(clkn)
-tran 5p 121n 0 5p
+* steps of at most 10 ps: at tt, sample 1, the pedestal moved by 0.04 mV from 5 ps
+tran 5p 121n 0 10p
 wrdata pedestal.txt v(outp) v(outn) v(clkp) v(clkn)
 echo "levels 0,0.25,-0.25" > pedestal.params
 echo "t_level_0_start 30n" >> pedestal.params

@@ -47,7 +47,8 @@ Cload_n outn 0 0.5p
 set wr_singlescale
 set wr_vecnames
 save i(vcc) i(vlogic) i(vrefsup)
-tran 10p 200n 0 20p
+* steps of at most 50 ps: at ff the current moved by 0.15 % from 20 ps
+tran 10p 200n 0 50p
 wrdata powerdown.txt i(vcc) i(vlogic) i(vrefsup)
 echo "t_start $&twin" > powerdown.params
 echo "t_stop $&tstop" >> powerdown.params

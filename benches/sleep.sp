@@ -54,7 +54,10 @@ Cload_n outn 0 0.5p
 * The largest step is 1 ns: the figure is a current averaged over half a
 * microsecond, and the clock edges still set the steps while the block runs.
 * maxwarns: ngspice stops printing SOA lines of a kind after 5 unless told otherwise
-.option method=gear reltol=1e-4 warn=1 maxwarns=1000000
+* Trapezoidal integration: with gear, ngspice stopped at a track edge of the running
+* clock at ff with a largest step of 0.5 ns or 1 ns, and 0.1 ns doubled the run. The
+* currents came out 1.5 to 2.4 % higher than with gear at the same corners.
+.option method=trap reltol=1e-4 warn=1 maxwarns=1000000
 .control
 set wr_singlescale
 set wr_vecnames

@@ -61,7 +61,9 @@ Cload_n outn 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 200n 0 10p
+* Steps of at most 20 ps, fifty a period of the overdrive: at tt and ff the SOA count,
+* the largest hv gate voltage (within 0.1 mV) and the en_late phase were those of 10 ps.
+tran 5p 200n 0 20p
 wrdata stress.txt all
 rusage time > cputime.txt
 .endc
