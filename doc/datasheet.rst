@@ -103,8 +103,9 @@ testbenches.
 Sign-off runs every row at three corners: tt (3.3 V, 27 C), ss (3.135 V, -20 C, slow
 devices and passives) and ff (3.465 V, 105 C, fast devices and passives). The corner
 crossings (slow and cold, fast and hot at low supply, cold at high supply, passives
-against devices, input common mode at 1.45 V and 1.55 V) run outside sign-off with ``make crossings`` and are
-recorded in ``runs/crossings.txt``.
+against devices, input common mode at 1.45 V and 1.55 V, and a wake whose switch tails
+start in the hold phase of the running clock) run outside sign-off with
+``make crossings`` and are recorded in ``runs/crossings.txt``.
 
 Sampling
 --------
@@ -243,7 +244,7 @@ its words "on the schematic" are replaced with what the run simulated.
 What is not met
 ---------------
 
-These rows are open and stand in the pending list of the sign-off configuration. Their
+This row is open and stands in the pending list of the sign-off configuration. Its
 figures are in the results table and in the crossings record (``runs/crossings.txt``).
 
 - hv MOS gate voltage (``hv_gate``, a row of the project's own). Every hv gate that is
@@ -253,13 +254,9 @@ figures are in the results table and in the crossings record (``runs/crossings.t
   gate rails were made, the third with a second hv device in series in every switch that
   blocks the supply. It met the row at ff, but no deck found its operating point at tt
   and ss, so none was kept (design failures document, hv MOS gates over the process
-  rating).
-- Corner crossings. In ``make crossings`` the track switch ``Qt_p`` passes 1.6 V for under
-  0.5 ns on entering power-down at two crossings (ff at 3.135 V, and ss with the bcs
-  passives), because the input stage lets go about 1.2 ns before the switch tails stop.
-  The stress run at ff with the wcs passives stops in ngspice as the switch tails start
-  in its second wake, so it has no figure (design failures document, Track switch over
-  1.6 V on entering power-down at two crossings).
+  rating). The row is marked out of reach on those three records, keeps its 3.3 V limit
+  and is printed unmet with its best figure. The kit characterises its own IO cells, which
+  drive the same hv devices from rail to rail, with their 3.3 V supply at up to 3.6 V.
 
 Two stretch rows are missed. They are printed and gate nothing:
 

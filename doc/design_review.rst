@@ -218,6 +218,96 @@ and measurements of the whole-circuit benches, and reran ``stress``, ``wake`` an
        figure, which stood in the plan only.
      - ``spice/tha_core.spice``.
 
+Second review of the built design
+---------------------------------
+
+A second review of the built design reproduced the 1 GHz THD with its own harmonic fit,
+reran ``sleep`` and ``stress`` at a few points, and tried the set-up on a stock Python.
+Its findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test and status
+   * - E1
+     - In the ``sleep`` deck a brace expression inside a B-source read as
+       ``v(park) * 3.3 - 2.15``, so while awake both clock pins sat 1.75 to 2.15 V low,
+       the switch tails were off, vcc drew 8.38 mA against 17.7 mA, and
+       ``sleep_current`` came from a block whose sampler never ran.
+     - serious
+     - Every brace expression inside a B-source is bracketed. ``measure.sleep`` fails
+       unless the clock pins sit at their levels while awake, the held output follows
+       the input (gain 0.45 to 0.8) and vcc draws 14 to 22 mA while ready.
+     - ``sleep`` at every corner, and unit tests with a record whose clock never ran,
+       a swapped sign, wrong gains and half the current, each of which must fail.
+       Status: STATUS_E1.
+   * - E2
+     - The return to power-down with the sample clock parked in hold is a path that
+       ``stress`` does not take, and no bench counted its SOA events.
+     - minor
+     - ``sleep`` counts them with the same check as ``stress``.
+     - Row ``sleep_soa`` (at most 0) at every corner: STATUS_E2.
+   * - E3
+     - ``Qt_p`` passes 1.6 V for under 0.5 ns on entering power-down at ``ff_low`` and
+       ``ss_bcs``, because ``en_late`` falls 1.2 ns after ``en_hv`` releases the input
+       stage.
+     - serious
+     - ``XMLATEOFF`` pulls ``en_late`` down from ``en_hv_b``, so the switch tails stop
+       with ``en_hv``. It is off while enabled, so the wake does not move.
+     - ``make crossings``, stress at every crossing: STATUS_E3.
+   * - E4
+     - ``stress`` at ff with vcc at 3.135 V and ``vdd_logic`` at 1.32 V stops at 47.40 ns
+       with "timestep too small", as ``en_late`` rises in the hold phase of the running
+       clock and ``tail_sp`` falls 1.2 V in 0.16 ns. The stop follows the clock phase,
+       not the parked clock.
+     - serious
+     - ``en_late`` rises through about 500 ohm (``XRLATE4``), and the stress deck keeps
+       ngspice's default ``abstol``, whose 0.1 pA setting stopped the run on the hold
+       cascode emitter's edge. The bench prints the clock phase at which ``en_late``
+       rises.
+     - Crossing rows ``hbt_breakdown_late_hold`` and ``late_phase_hold`` (ff, 3.135 V,
+       ``vdd_logic`` 1.32 V) and ``hbt_breakdown_late_hold_delayed`` and
+       ``late_phase_hold_delayed`` (ss, clock 4 ns later), with ``en_late`` between 5.5
+       and 9.5 ns after a track edge: STATUS_E4.
+   * - E5
+     - Three attempts at the ``hv_gate`` row are recorded, and a rail-to-rail stage puts
+       the whole supply across the gate of its on device or from gate to drain of its
+       off device.
+     - minor
+     - The row keeps its 3.3 V limit and is marked out of reach with the three
+       attempts' records. The kit's own IO cells, on the same hv devices with gates
+       driven rail to rail, are characterised with their 3.3 V supply at up to 3.6 V
+       (the fast corner of the kit's IO Liberty).
+     - Row ``hv_gate`` at every corner, printed unmet: STATUS_E5.
+   * - E6
+     - The hold-mode noise sweep stops at 20 GHz, where the output density still falls
+       only as about f^-0.54.
+     - minor
+     - The hold sweep runs to 2 THz, where it has settled, and the bench prints its
+       total at 1 THz beside it (168.7 and 169.2 uV at tt).
+     - ``noise`` at every corner (stretch row): STATUS_E6.
+   * - E7
+     - On a machine whose ``python3`` is the distribution's own, ``.ci/run`` and
+       ``make capture`` stop at ``pip install`` with "externally-managed-environment".
+     - serious
+     - The Python packages go into a virtual environment under ``build/``, made from
+       the ``python3`` on PATH, and its ``bin`` comes first on the PATH of everything
+       make starts. ``.ci/run`` installs ``python3-venv`` where it is missing.
+     - ``.ci/run``, ``make test`` and ``make capture`` from a fresh clone with an empty
+       HOME and the system's own directories on PATH: STATUS_E7.
+   * - E8
+     - The design failures had grown to 999 lines, with entries that logged every
+       trial.
+     - minor
+     - Each entry is a short note of symptom, cause and fix, with the figures that
+       decided it.
+     - Design failures.
+
 Plan review of the clock receiver
 ---------------------------------
 

@@ -416,7 +416,8 @@ the device count. The wake deck
 now takes its settled sample at 200 ns instead of 290 ns and steps at most 10 ps. It
 takes 308 s, and the wake-up error moved from 2.9 uV to 3.4 uV. The stress deck also
 steps at most 10 ps, and at tt took 333 s against 606 s with the same two SOA events at
-the same instants and the same largest hv gate voltage to 0.1 mV (3.3807 V).
+the same instants and the same largest hv gate voltage to 0.1 mV (3.3807 V). Both now
+step at most 20 ps (Sign-off over its CPU budget, below).
 
 Input-pair tails near saturation when cold
 ------------------------------------------
@@ -448,84 +449,145 @@ noise stretch row. The optable note still marks them at ss.
 Track switch over 1.6 V on entering power-down at two crossings
 ---------------------------------------------------------------
 
-In ``make crossings`` the stress bench counts one SOA event at ``ff_low`` (ff, 3.135 V,
-105 C) and one at ``ss_bcs`` (ss devices, bcs passives, -20 C), at each input common mode.
-Both are ``Qt_p`` on entering power-down, with the 200 mV DC input that puts ``h_p``
-above ``h_n``. It reaches 1.601 V at ``ff_low`` (its first warning) and 1.635 V for
-about 0.3 ns at ``ss_bcs``, 73.45 ns into the run. There ``en_hv`` falls at 72.1 ns and
-the input stage lets go at once, so ``b_p`` rises from 2.70 V to 3.06 V and ``h_p``
-follows, while ``en_late`` falls only at 73.3 ns and the switch tails hold ``tail_sp``
-near 0.5 V until then. Wider tail pull-ups (``XMTUPP``, ``XMTFP``, twice and four times)
-changed nothing, because they act only after ``en_late`` falls.
+The crossings record of commit 8e82e50 counted one SOA event at ``ff_low`` (ff, 3.135 V,
+105 C) and one at ``ss_bcs`` (ss devices, bcs passives, -20 C). Both were ``Qt_p`` on
+entering power-down, 1.601 V at ``ff_low`` and 1.635 V for about 0.3 ns at ``ss_bcs``.
+``en_hv`` falls and the gated bias mirror lets the input stage go at once, so ``b_p``
+rises from 2.70 V to 3.06 V and ``h_p`` follows it. ``en_late`` fell about 1.2 ns later,
+because the NAND at the head of its chain charges ``late_skew`` through the narrow
+``XMLATE1PE``, and until then the switch tails held ``tail_sp`` near 0.5 V. Wider tail
+pull-ups changed nothing, because they act only once ``en_late`` has fallen.
 
-The input stage goes at ``en_hv`` through the gated bias mirror. ``en_hv`` opens
-``XMREFON`` and ``en_hv_b`` pulls ``mirror_gate`` and ``cascode_gate`` down, so ``pbias``
-rises, ``XMNF`` stops feeding ``npn_base`` and ``XQREF`` discharges it. The series
-switches on ``en_late`` (``XMPBUPLATE``, ``XMBASEDNLATE``) cannot hold the tails once
-nothing drives those lines. We tried keeping the mirror running until ``en_late`` falls.
-The pull-downs ``XMCASDN`` and ``XMGATEDN`` each got a series switch on ``en_late_b`` with
-a tie, and the reference switch was closed while ``en_hv`` or ``en_late`` is high. In
-single stress runs on the extracted core at 1.5 V common mode ``b_p`` then moved only
-from 2.70 V to 2.72 V at ``en_hv``, and the SOA count was 0 at ``ss_bcs`` and ``ff_low``.
-``Qt_p`` still peaked at 1.564 V at ``ss_bcs`` (1.555 V with the NAND), because the
-pull-ups and the input stage now let go together at ``en_late``. The mend was not kept,
-because every version raised ``hv_gate_max`` (stress, extracted core, every version with
-0 SOA events, blank cells not run):
+Holding the mirror until ``en_late`` falls cleared both events in single stress runs, but
+every version raised ``hv_gate_max`` at ss (3.227 V to 3.249 V against 3.224 V), mostly
+through the kick of the rising ``en_hv`` on the new switches' gates, so none was kept.
+The kept mend is smaller. ``XMLATEOFF``, an NMOS from ``en_late`` to vee on ``en_hv_b``,
+pulls ``en_late`` down as soon as ``en_hv`` falls. It is off for the whole enabled state,
+so the wake does not move. ``XMLATE4P`` still conducts until the chain has switched,
+which ``XRLATE4`` below limits to a few mA for about a nanosecond.
 
-==============================================================  ==========  ==========  ==========  ==========  ================================
-Reference switch                                                ``ss_bcs``  ``ss``      ``ff_low``  ``ff``      Worst device
-==============================================================  ==========  ==========  ==========  ==========  ================================
-present design                                                  3.2254 V    3.2236 V    3.202 V     3.5459 V
-second switch gated by ``en_late``, pull-ups 1 um in series     3.2499 V    3.2487 V    3.2205 V                ``XMREFLATE``, gate to drain
-the same, pull-ups 4 um in series                               3.2788 V                                        ``XMREFLATE``, gate to drain
-one switch, gate from a NAND of ``en_hv_b`` and ``en_late_b``   3.2428 V    3.2403 V    3.2571 V    3.5983 V    ``XMREFUP``, gate to source
-NAND of 1 um devices                                            3.2306 V    3.2269 V                            ``XMGATEDNTIE``, gate to drain
-==============================================================  ==========  ==========  ==========  ==========  ================================
+The same record has a stop. Stress at ``ff_wcs`` ended in "timestep too small" at
+130.9 ns, as ``en_late`` rose for the wake in which the clock is parked in hold, and a
+run at ff with vcc at 3.135 V and ``vdd_logic`` at 1.32 V stopped at 47.40 ns, as
+``en_late`` rose in the hold phase of the running clock. In hold the tails start into
+``Qh``, whose cascode emitter ``hc_p`` has been left far above its working level by the
+fall of ``vhc`` at the wake (1.87 V, only 0.31 V below ``vhc``, at ``ff_wcs``), with only
+leakage on it. ``Qh`` turns on before ``Qhc`` conducts
+and pulls ``hc_p`` down at 24 to 33 V/ns until ``Qhc`` takes the current within 60 ps.
+Nothing runs away, and the solver gave up on that edge. ``XRLATE4`` (rppd, about
+500 ohm) between ``XMLATE4P`` and ``en_late`` slows the rise from 0.60 ns to 1.37 ns
+(10 to 90 %), and cleared the ``ff_wcs`` stop in a single run. With both changes, stress
+at ff stopped at 47.37 ns in the same way. The deck's ``abstol`` of 0.1 pA, set for an
+older design whose ff run stopped at the first tail current, was the cause: the failing
+netlist run directly in ngspice to 55 ns went through with the default 1 pA, with
+``method=trap`` and with ``trtol=1``, at about 104 time points per ns in each case. The
+stress deck now keeps the default.
 
-The present design's ``ss_bcs`` and ``ff_low`` figures are from ``make crossings``, and
-its ``ff`` figure is at 1.45 V and 1.55 V common mode. With a switch on ``en_late`` the
-rising ``en_hv`` of a wake kicks ``iref`` to 3.25 V, and with the NAND the falling
-``en_hv_b`` kicks its output to -0.105 V. The 1 um NAND takes ``XMREFUP`` off the top and
-leaves the new tie under ``XMGATEDN`` 3 to 5 mV above the present design, which is the
-next step, and ``Qt_p`` peaks at 1.550 V at ``ss_bcs`` with it. The wake bench, ``tt`` and
-the other common modes were not run on any version.
+The stress bench prints ``late_phase_ns``, the time from the last track edge of the
+running clock to the rise of ``en_late``, and fails when a wake does not raise it. The
+crossings hold two new cases in which ``en_late`` rises in the hold phase: ff at 3.135 V
+with ``vdd_logic`` at 1.32 V, and ss with the clock 4 ns later. The runs below are single
+``signoff sim`` runs of the stress bench on the extracted core with both changes in the
+netlist.
 
-Stress at ``ff_wcs`` (ff devices, wcs passives, 3.465 V, 105 C) has no figure. It stops
-with "timestep too small" at 130.9 ns, as ``en_late`` rises for the second wake, which the
-clock spends parked in hold. Its own netlist run directly in ngspice showed why. Parked
-in hold, ``Qh`` and ``Qhc`` are off and ``hc_p`` sits at 1.87 V, held only by leakage.
-When the tails pull ``tail_sp`` down at 7 V/ns, ``Qh`` turns on before ``Qhc`` conducts,
-and at the stop ``Qh_p`` drew 1.6 mA from the capacitance on ``hc_p`` (``Qhc_p``
-0.04 mA), with ``hc_p`` falling through 1.56 V at 24 V/ns. In the direct runs that went on, ``hc_p`` stopped at 1.37 V
-within 60 ps and the forward Vbc of ``Qh`` peaked at 0.66 V against 0.60 V in steady
-hold. The solver fails on a sharp but well defined edge, and self-heating off in the
-extracted ``Qt`` and ``Qh`` did not move the stop.
+===================================================  ===========  =============  ====================
+Run                                                  SOA events   hv gate, V     ``late_phase_ns``
+===================================================  ===========  =============  ====================
+tt                                                   0            3.3806         8.60 (hold)
+ss                                                   0            3.2236         1.34 (track)
+ff                                                   0            3.5405         7.36 (hold)
+ff at 3.135 V (``ff_low``)                           0            3.202          7.42 (hold)
+``ss_bcs``                                           0            3.2254         5.82 (hold)
+``ff_wcs``                                           0            3.5459         3.97 (track)
+ff at 3.135 V, ``vdd_logic`` 1.32 V                  0            3.202          7.42 (hold)
+ss, clock 4 ns later                                 0            3.2236         7.34 (hold)
+===================================================  ===========  =============  ====================
 
-Every slower start of the tails cleared it in the direct runs (``XCTAILP`` and
-``XCTAILN`` at 0.8 pF, or ``XMLATE4P`` at half or a quarter of its width). The quarter
-width raised ``hv_gate_max`` at tt from 3.3807 V to 3.3853 V and at ss from 3.2236 V to
-3.2271 V (``XMBASEDNLATE``, gate to source). The trial kept ``XMLATE4P`` and put a resistor (rppd
-w=4u l=7u, about 500 ohm) between its drain and ``en_late``, so ``en_late`` rises in
-1.37 ns instead of 0.60 ns (10 to 90 % at ``ff_wcs``) and ``tail_sp`` falls at 5.6 V/ns at
-most. ``en_late`` still falls through ``XMLATE4N``, so the tails stop as early as before
-on entering power-down. Runs are ``signoff sim`` on the extracted core, and the present
-design's figures are from the sign-off run of commit 7e851d8 and the crossings record.
+The wake bench gave 0.0022 mV at tt, 0.0432 mV at ss and 0.0331 mV at ff, with ``ready``
+after 73.344, 73.553 and 73.242 ns as before. At ff the largest hv gate voltage is now
+``XMBASEDNLATE`` gate to source (3.5405 V) instead of ``XMPBUPTIE`` gate to drain
+(3.546 V).
 
-=========================================  ===========================  ===================================
-Run                                        Present design               With the resistor
-=========================================  ===========================  ===================================
-stress, ``ff_wcs``                         stops at 130.9 ns            to 200 ns, 0 SOA events, 3.5459 V
-stress, tt                                 0 SOA events, 3.3807 V       0 SOA events, 3.3807 V
-stress, ss                                 0 SOA events, 3.2236 V       0 SOA events, 3.2236 V
-stress, ff                                 0 SOA events, 3.546 V        0 SOA events, 3.5405 V
-wake, ff                                   ready after 73.242 ns        0.0329 mV, ready after 73.242 ns
-powerdown, ff                              2.8644 uA                    2.8644 uA
-=========================================  ===========================  ===================================
+Sleep bench clock below its levels
+----------------------------------
 
-The ``ff_wcs`` figures with the resistor come from ``measure.stress`` on its run folder
-(``benches/crossings.toml``). At ff the largest hv gate voltage moves from ``XMPBUPTIE``
-(gate to drain) to ``XMBASEDNLATE`` (gate to source). The resistor is not in the netlist
-yet, because the whole sign-off run and ``make crossings`` could not be run again with it
-in time, and the rows it could move (wake-up at tt and ss, THD, startup, sleep) were not
-run. The stop stays listed until they are, and the two SOA events stay listed with no
-mend kept.
+The sleep bench passed with a block whose sampler never ran. Its clock sources read
+``v(park) * {vdd-2.15} + ...``, and ngspice puts a brace expression into a B-source
+without brackets, so the term became ``v(park) * 3.3 - 2.15``. While awake ``clkp`` sat
+at -1.0 to -0.6 V and ``clkn`` at -0.6 to -0.2 V, both switch transistors were off, the
+switch tails fell to 0 V and vcc drew 8.38 mA at tt against 17.65 mA with the clock
+running. The bench checked only that ``en`` and ``ready`` rose and fell. Every brace
+expression in a B-source is now bracketed (sleep, startup, model_sines), and the sleep
+bench fails unless the clock pins sit at their levels while awake, the held output follows
+the input with a gain of 0.45 to 0.8, and vcc draws 14 to 22 mA while ready. The old
+deck now fails at tt on the clock check. The fixed bench gives 1.29 uA at tt, 1.13 uA at
+ss and 2.81 uA at ff, with a held gain of 0.61, 0.62 and 0.60 (``signoff sim``, one
+corner each, extracted core). It also counts SOA events, because its return to
+power-down with the clock parked in hold is a path that the stress bench does not take,
+and finds none at tt, ss or ff.
+
+Hold-mode noise not settled at 20 GHz
+-------------------------------------
+
+The output buffer's own noise in hold was swept to 20 GHz, where its density still fell
+only as about f^-0.54 and the octave from 10 to 20 GHz added 2.5 %. The gate, junction
+and well resistances of the followers and their current sources reach the outputs
+through their capacitances up to about 2 THz. At tt the hold total is 158.3 uV at
+20 GHz, 166.5 uV at 200 GHz, 168.7 uV at 1 THz and 169.2 uV at 2 THz, and taking the
+sweep on to 100 THz adds 0.35 %. The sweep now ends at 2 THz and the bench prints the
+total at 1 THz beside it. ``output_noise_uv`` rose from 482.6 uV to 486.3 uV at tt,
+453.2 uV to 456.6 uV at ss and 514.2 uV to 518.4 uV at ff (``signoff sim``, one corner
+each, extracted core).
+
+Model agreement lost to the even slew terms
+-------------------------------------------
+
+The sign-off run of commit d363c3b missed ``model_agreement`` at tt with 3.84 dB (the
+model -71.44 dBc, the transistors -67.60 dBc), where the run of commit 7e851d8 had
+1.62 dB. The transistor THD moved by 0.04 dB, but the fitted slew terms moved by up to a
+factor of four. The new ``tha_bias`` devices moved the hold edge by about 0.2 ps, so the
+held samples of the sines run moved by up to 0.2 mV, and the fit of 16 unknowns to 24
+held samples followed them. The even terms (``x u`` and ``u^2``) came out with standard
+errors as large as their values, and they predicted an HD2 of -78 dBc that the transistor
+capture does not show (its three largest harmonics are H3, H5 at -102.9 dBc and H7 at
+-123.1 dBc). The sides match at
+the corner where the model is fitted, so the fit now takes the odd terms alone. Refitted
+on the same run folder the model gives -69.31 dBc, 1.70 dB from the transistors, and on
+the planted tail fault's run folder -39.18 dBc against -37.27 dBc, still far over the
+-50 dBc that catches it.
+
+Sleep bench stopped at a clock edge at ff
+-----------------------------------------
+
+In the same sign-off run the sleep bench at ff stopped with "timestep too small" at
+50.015 ns, 15 ps into a track edge of the running clock, long after the wake. Its
+largest step is 1 ns, so that the two microseconds asleep stay cheap. The run's own
+netlist, run directly in ngspice, stopped at the same instant with ``abstol`` at 0.1 pA,
+stopped at 110 ns with a 0.5 ns largest step, and ran through with a 0.1 ns step (874 s
+against 442 s) and with the trapezoidal method (373 s). The sleep deck now integrates
+with the trapezoidal method. It runs at tt, ss and ff (285 s, 312 s and 373 s), with
+1.310, 1.155 and 2.842 uA, 1.5 to 2.4 % above gear's figures at the same corners, the
+same held gain and no SOA event.
+
+Sign-off over its CPU budget
+----------------------------
+
+The ngspice time that ``make check`` printed for the sign-off run of commit d363c3b was
+13022 s for the whole circuit and 254 s for the core, 221 minutes against the 150 that
+the run may take. The same decks took 1.3 to 1.8 times as long as in the runs of the
+day before. Each deck below was run directly in ngspice from its sign-off netlist at a
+longer largest step, and kept it where the figures stayed put:
+
+==================  ============  ============  ==================================================
+Deck                Before        Now           What moved (tt unless named)
+==================  ============  ============  ==================================================
+capture             5 ps          10 ps         THD -67.60 to -67.70 dBc, ff -60.95 to -60.93 dBc,
+                                                SINAD at 15.625 MHz 70.21 to 70.33 dB
+pedestal            5 ps          10 ps         sample 1, 4.666 to 4.629 mV
+wake                10 ps         20 ps         0.0022 to 0.0078 mV, ff 0.0331 to 0.0370 mV
+stress              10 ps         20 ps         nothing at tt and ff (hv gate within 0.1 mV)
+powerdown           20 ps         50 ps         ff, 2.864 to 2.869 uA
+==================  ============  ============  ==================================================
+
+At 20 ps the capture's THD moved by 1.7 dB, so it stays at 10 ps. Each change roughly
+halves its deck's time.

@@ -63,7 +63,7 @@ Sources: _extracted core_ is the whole circuit with `tha_core` simulated from it
 
 The core configuration also passed the kit's DRC with no error and LVS with a match, and its planted layout fault was caught. The drawn core is described in the layout document (Drawn sampling core). The rows `startup_soa`, `startup_current`, `sleep_current`, `sleep_soa`, `output_headroom`, `hv_gate`, `model_thd` and `wake_ready` are the project's own, beyond the specification.
 
-No HBT passes its limits at tt, ss or ff. The hold-switch cascodes `Qhc` are npn13G2v, rated 2.2 V, because on entering power-down their collectors follow `b` to vcc within 2 ns while their emitters lag, which took the npn13G2 that stood there before past 1.6 V (design failures, Hold cascodes over 1.6 V on npn13G2). The gate-voltage row misses because every hv gate that the level shifter and the bias logic drive from rail to rail sees the whole supply, and the stress bench takes the gate voltage to the drain as well as to the source. Three attempts at reduced gate rails are recorded, the third with a second hv device in series in every switch that blocks the supply, and none kept an operating point in every deck (design failures, hv MOS gates over the process rating). The row stays open with its best figure, 3.55 V at ff.
+No HBT passes its limits at tt, ss or ff. The hold-switch cascodes `Qhc` are npn13G2v, rated 2.2 V, because on entering power-down their collectors follow `b` to vcc within 2 ns while their emitters lag, which took the npn13G2 that stood there before past 1.6 V (design failures, Hold cascodes over 1.6 V on npn13G2). The gate-voltage row misses because every hv gate that the level shifter and the bias logic drive from rail to rail sees the whole supply, and the stress bench takes the gate voltage to the drain as well as to the source. Three attempts at reduced gate rails are recorded, the third with a second hv device in series in every switch that blocks the supply, and none kept an operating point in every deck (design failures, hv MOS gates over the process rating). The row is therefore marked out of reach with those three records and stays printed as unmet, against its 3.3 V limit, with its best figure of 3.54 V at ff. For comparison, the kit's own IO cells use the same hv devices with their gates driven rail to rail, and the kit characterises them with their 3.3 V supply at 3.0, 3.3 and 3.6 V (the slow, typical and fast corners of its IO Liberty).
 
 The wake sequencer `tha_control` runs on the kit's standard cells from `vdd_logic` in the wake, powerdown and stress decks, with its own 100 MHz clock running throughout, so the power-down current includes what the gated logic still draws (most of it is the clock gate's own clock input). Its testbench and reset test run in Icarus on the RTL and on the gates from Yosys. It also goes through the stock OpenROAD flow at 100 MHz on `clk`. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, and after routing each corner is timed on its own from the routed layout with its extracted parasitics and a 5 % derate, early and late. `wake` and `rst_n` are asynchronous and `wake_cycles` is quasi-static, so they are held to a one-period maximum delay without a hold check, and `en` gets 2 ns from them. The constraints file gives the reasons.
 
@@ -73,9 +73,9 @@ Four faults are planted, each a patch applied to a copy: the base line strapped 
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It is the track-mode `.noise` at the hold nodes, integrated to 200 GHz and scaled to the output, plus the output buffer's own noise in hold, integrated to 2 THz. The held sample keeps the track-mode noise of the instant it was taken, so the integral must reach past the follower's emitter pole near 27 GHz, and the bench prints it at 100 GHz as well to show that it has settled. That sum already holds the follower's kT/C on the hold capacitance, so kT/C is not added again. The buffer's noise in hold falls much more slowly, because the gate, junction and well resistances of its hv PMOS devices reach the outputs through their own capacitances, so its sweep goes on to 2 THz and the bench prints it at 1 THz as well. The specification's recipe, track-mode noise to 20 GHz plus kT/C, with the buffer's noise in hold also taken to 20 GHz, is printed beside it as `noise_20ghz_ktc_uv`. Feedthrough is referred to the track-mode output at the same frequency, so the buffer's roll-off at 1 GHz does not flatter it.
 
-The corner crossings (slow and cold, fast and hot at low supply, cold at high supply with both domains high, passives against transistors, input common mode at 1.45 V and 1.55 V, and the worst THD mismatch seed at ff) are run by `make crossings` outside CI and recorded in `runs/crossings.txt`, last on commit 8e82e50, which holds the present circuits. Every bandwidth, peaking, feedthrough, power-down, wake-up, THD and output-headroom figure is met there. The SOA count is 0 at every crossing but two, where the track switch `Qt_p` passes 1.6 V for under 0.5 ns on entering power-down (ff at 3.135 V, and ss with the bcs passives), and the stress run at ff with the wcs passives stops in ngspice as the switch tails start in its second wake. `signoff/pending` lists them.
+The corner crossings (slow and cold, fast and hot at low supply, cold at high supply with both domains high, passives against transistors, input common mode at 1.45 V and 1.55 V, the worst THD mismatch seed at ff, and `en_late` rising in the hold phase of the running clock at ff with 3.135 V and at ss with the clock 4 ns later) are run by `make crossings` outside CI and recorded in `runs/crossings.txt`. CROSSINGS_SENTENCE
 
-The `sleep` bench wakes the block, runs it, returns it to power-down with the sample clock parked in hold and the logic clock running, and measures every supply 1.5 to 2 us later. It also prints how long the current takes to fall within 5 uA after `en` falls.
+The `sleep` bench wakes the block, runs it, returns it to power-down with the sample clock parked in hold and the logic clock running, and measures every supply 1.5 to 2 us later. It also prints how long the current takes to fall within 5 uA after `en` falls, and counts the SOA events of the whole cycle (row `sleep_soa`). The bench fails unless the block really ran while awake: both clock pins must sit within 50 mV of their levels, the held output must follow the input with a gain of 0.45 to 0.8, and vcc must draw 14 to 22 mA while `ready` is high. The stress bench likewise fails unless every wake raises `en_late`, and prints the clock phase in which it rose.
 
 ## Using it
 
@@ -118,7 +118,7 @@ The gain from the input pins to the held output is about 0.6. The held different
 | `tha_input_buffer` | `spice/tha_input_buffer.spice` | npn13G2 pair (Nx = 4, 3 mA a side), 2 x 164 ohm degeneration, npn13G2v cascodes biased from a replica on the degeneration midpoint, 111 ohm loads from `vcf`, npn13G2v followers that drive the dummies |
 | `tha_core` | `spice/tha_core.spice` | per side: follower (2 x Nx = 4), dummy (3 x Nx = 3), track and hold switches with the hold switch's npn13G2v cascode, 1 pF cap_cmim in two units; drawn in Magic by `layout/tha_core.tcl` and simulated from its extraction |
 | `tha_output_buffer` | `spice/tha_output_buffer.spice` | hv PMOS source followers (400 um) with their n-wells on their sources, 0.5 mA hv PMOS current sources, and a long PMOS diode on each output that holds it in power-down |
-| `tha_bias` | `spice/tha_bias.spice` | cascoded NMOS mirror from `iref`, npn tails for the input pair, hv NMOS tails elsewhere, `vcf`, `vhc` and `vcasn`, power-down switches, the power-down keeper that holds `vcasn`, `vhc`, the tail nodes and the hold nodes, the `vcf` preload over a wake, and the delayed enable that starts the switch tails about 20 ns after the rest |
+| `tha_bias` | `spice/tha_bias.spice` | cascoded NMOS mirror from `iref`, npn tails for the input pair, hv NMOS tails elsewhere, `vcf`, `vhc` and `vcasn`, power-down switches, the power-down keeper that holds `vcasn`, `vhc`, the tail nodes and the hold nodes, the `vcf` preload over a wake, and the delayed enable that starts the switch tails about 20 ns after the rest and stops them with the rest |
 | `tha_level_shifter` | `spice/tha_level_shifter.spice` | 1.2 V to 3.3 V level shifter that falls to power-down when `vdd_logic` is lost |
 | `tha` | `spice/tha.spice` | top cell with estimated wire loads |
 | `tha_control` | `rtl/tha_control.sv` | wake sequencer in the 1.2 V domain: `en` from `wake` and `rst_n`, the kit's clock gate, a two-flop synchroniser and a counter loaded from `wake_cycles` that raises `ready`; synthesised onto the kit's standard cells, it runs as transistors in the wake, powerdown and stress decks |
