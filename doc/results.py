@@ -57,6 +57,7 @@ class Row:
     values: list = field(default_factory=list)
     source: str = ""
     pending: bool = False
+    out_of_reach: bool = False
 
 
 @dataclass
@@ -339,8 +340,10 @@ def read_run(folder, project):
         if spec.about in by_about:
             raise ResultsError(f"two rows of {folder.name} share the text {spec.about!r}")
         by_about[spec.about] = spec
-    pending = {item["name"] for item in report["checks"].get("spec", {}).get("items", [])
-               if item.get("pending")}
+    items = report["checks"].get("spec", {}).get("items", [])
+    pending = {item["name"] for item in items if item.get("pending")}
+    # signoff marks an unmet row whose three attempts are on record, so that it may stand
+    out_of_reach = {item["name"] for item in items if item.get("may_stand")}
 
     rows = []
     for line in table:
@@ -351,7 +354,7 @@ def read_run(folder, project):
             raise ResultsError(f"row {spec.name}: unit {line['Unit']!r} in table.md, {spec.unit!r} in the configuration")
         row = Row(spec, line["Limit"], line["Worst"], line["Where"], line["Status"],
                   [entry for entry in values if entry["row"] == spec.name],
-                  pending=spec.name in pending)
+                  pending=spec.name in pending, out_of_reach=spec.name in out_of_reach)
         check_worst(row)
         rows.append(row)
 
@@ -369,6 +372,8 @@ def read_run(folder, project):
             row.status = row.status.replace(SCHEMATIC_WORDS, words)
         else:
             row.source = "not run"
+        if row.out_of_reach:
+            row.status += ", out of reach after three attempts"
         if row.pending:
             row.status += ", pending"
     return Run(folder, folder.name, short_label(folder), describe_run(folder, report), rows)

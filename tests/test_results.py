@@ -1,3 +1,4 @@
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -127,3 +128,15 @@ def test_changed_inputs_are_listed(project):
     assert run(project) == 0
     text = (project / "results.rst").read_text()
     assert "had changed there since: ``signoff/demo.toml``." in text
+
+
+def test_row_out_of_reach(project):
+    report = project / "demo" / "report.json"
+    data = json.loads(report.read_text())
+    for item in data["checks"]["spec"]["items"]:
+        if item["name"] == "thd":
+            item["may_stand"] = True
+    report.write_text(json.dumps(data))
+    assert run(project) == 0
+    assert table_rows(project)["thd"][6] == "met on the extracted core, out of reach after three attempts"
+    assert not table_rows(project)["power"][6].endswith("out of reach after three attempts")
