@@ -119,7 +119,7 @@ Power-down and wake-up
 
 ``en`` low is power-down. Every tail current is off, the supply current stays within its
 5 uA limit, and ``outp`` and ``outn`` are not valid. After a wake and a run the current
-falls within 5 uA some 30 to 80 ns after ``en`` falls, and the ``sleep`` bench holds it to
+falls within 5 uA some 40 to 80 ns after ``en`` falls, and the ``sleep`` bench holds it to
 its limit 1.5 to 2 us later. The clock pins may then sit anywhere from
 vcc - 2.3 V to vcc - 1.5 V. From the rise of ``en`` on, the clock must run, or be parked
 in hold (``clkn`` high). A clock parked in track through a wake overstresses the hold
@@ -215,8 +215,8 @@ Error-and-noise model
 The model in ``model/`` predicts each held sample from the input. The input passes the
 track-mode response and the hold edge's own response at its frequency, is read at the
 aperture instant (58 ps after the clock's hold edge at tt), and then goes through the
-static transfer of the buffer and follower and a slew term in the held value and the
-input's slope. Pedestal (a polynomial in the held value), droop over the 4.5 ns hold,
+static transfer of the buffer and follower and a slew term, odd in the held value and
+the input's slope together, as the matched sides leave no even order. Pedestal (a polynomial in the held value), droop over the 4.5 ns hold,
 hold-mode feedthrough of the input's change since the hold edge, aperture jitter (the
 slope times a normal timing error) and noise are added on top. The noise is the
 estimate of the ``noise`` bench (track-mode ``.noise`` at the hold nodes, integrated until
@@ -244,7 +244,7 @@ its words "on the schematic" are replaced with what the run simulated.
 What is not met
 ---------------
 
-This row is open and stands in the pending list of the sign-off configuration. Its
+These items are open and stand in the pending list of the sign-off configuration. Their
 figures are in the results table and in the crossings record (``runs/crossings.txt``).
 
 - hv MOS gate voltage (``hv_gate``, a row of the project's own). Every hv gate that is
@@ -257,6 +257,13 @@ figures are in the results table and in the crossings record (``runs/crossings.t
   rating). The row is marked out of reach on those three records, keeps its 3.3 V limit
   and is printed unmet with its best figure. The kit characterises its own IO cells, which
   drive the same hv devices from rail to rail, with their 3.3 V supply at up to 3.6 V.
+
+- Corner crossings. The stress run at ff with the wcs passives stops in ngspice as the
+  switch tails start in its second wake, with the clock parked in hold, so it has no
+  figure. It ran through with no SOA event at 10 ps steps, but the stress deck steps
+  20 ps to keep the sign-off within its CPU budget (design failures document, Track
+  switch over 1.6 V on entering power-down at two crossings). Every other crossing run
+  meets its rows.
 
 Two stretch rows are missed. They are printed and gate nothing:
 

@@ -173,8 +173,10 @@ and measurements of the whole-circuit benches, and reran ``stress``, ``wake`` an
      - None needed in the circuit. The ``sleep`` bench wakes the block, runs it, puts
        it back to sleep and measures every supply and the reference pin 1.5 to 2 us
        later, with the time the current takes to fall within 5 uA.
-     - Row ``sleep_current`` at every corner (at most 5 uA): 1.29 uA at tt (within
-       5 uA after 40 ns), 1.13 uA at ss (30 ns), 2.83 uA at ff (80 ns), met.
+     - Row ``sleep_current`` at every corner (at most 5 uA): 1.31 uA at tt (within
+       5 uA after 50 ns), 1.16 uA at ss (40 ns), 2.84 uA at ff (80 ns), met, in the CI
+       run of commit 2bfda47. The figures of commit 7e851d8 came from a block whose
+       sampler did not run (E1).
    * - D3
      - At ss with a 1.55 V input common mode the output comes within 0.24 to 0.30 V of
        vcc, in the knee of its current source, and the source's current moves with
@@ -195,9 +197,9 @@ and measurements of the whole-circuit benches, and reran ``stress``, ``wake`` an
        100 GHz too, and kT/C is not added, because the settled sum holds it. The
        specification's estimate (20 GHz plus kT/C) is printed beside it.
      - ``noise`` at every corner. At tt 454.4 uV to 100 GHz and 455.9 uV to 200 GHz of
-       track-mode noise at the output, 482.6 uV in all, against 471.2 uV by the
-       specification's estimate; 514.2 uV worst (ff). The stretch row is missed either
-       way.
+       track-mode noise at the output, 486.3 uV in all with the hold-mode part swept to
+       2 THz (E6), against 471.2 uV by the specification's estimate; 518.4 uV worst (ff).
+       The stretch row is missed either way.
    * - D5
      - At ss the input-pair tails ``XQTP`` and ``XQTN`` sit at 0.50 V Vce with the
        base-collector junction 0.41 V forward, and fall to 0.34 V in the overdrive.
@@ -223,7 +225,9 @@ Second review of the built design
 
 A second review of the built design reproduced the 1 GHz THD with its own harmonic fit,
 reran ``sleep`` and ``stress`` at a few points, and tried the set-up on a stock Python.
-Its findings and what became of them:
+Its findings and what became of them are below. The statuses come from the CI run of
+commit 2bfda47 (``.ci/run`` from a clean clone), and those of the crossings from
+``make crossings`` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -245,13 +249,13 @@ Its findings and what became of them:
        the input (gain 0.45 to 0.8) and vcc draws 14 to 22 mA while ready.
      - ``sleep`` at every corner, and unit tests with a record whose clock never ran,
        a swapped sign, wrong gains and half the current, each of which must fail.
-       Status: STATUS_E1.
+       Status: 1.31 uA at tt, 1.16 uA at ss and 2.84 uA at ff, met, with a held gain of 0.61, 0.62 and 0.60, both clock pins within 1 mV of their levels and 17.0 to 18.0 mA while ready. The deck as it was now fails the clock check.
    * - E2
      - The return to power-down with the sample clock parked in hold is a path that
        ``stress`` does not take, and no bench counted its SOA events.
      - minor
      - ``sleep`` counts them with the same check as ``stress``.
-     - Row ``sleep_soa`` (at most 0) at every corner: STATUS_E2.
+     - Row ``sleep_soa`` (at most 0) at every corner: 0 at tt, ss and ff, met.
    * - E3
      - ``Qt_p`` passes 1.6 V for under 0.5 ns on entering power-down at ``ff_low`` and
        ``ss_bcs``, because ``en_late`` falls 1.2 ns after ``en_hv`` releases the input
@@ -259,7 +263,7 @@ Its findings and what became of them:
      - serious
      - ``XMLATEOFF`` pulls ``en_late`` down from ``en_hv_b``, so the switch tails stop
        with ``en_hv``. It is off while enabled, so the wake does not move.
-     - ``make crossings``, stress at every crossing: STATUS_E3.
+     - ``make crossings``, stress at every crossing: 0 SOA events at ``ff_low`` and ``ss_bcs`` and at every other crossing that ran, met. Stress at ``ff_wcs`` still stops in ngspice in its second wake (E4).
    * - E4
      - ``stress`` at ff with vcc at 3.135 V and ``vdd_logic`` at 1.32 V stops at 47.40 ns
        with "timestep too small", as ``en_late`` rises in the hold phase of the running
@@ -273,7 +277,7 @@ Its findings and what became of them:
      - Crossing rows ``hbt_breakdown_late_hold`` and ``late_phase_hold`` (ff, 3.135 V,
        ``vdd_logic`` 1.32 V) and ``hbt_breakdown_late_hold_delayed`` and
        ``late_phase_hold_delayed`` (ss, clock 4 ns later), with ``en_late`` between 5.5
-       and 9.5 ns after a track edge: STATUS_E4.
+       and 9.5 ns after a track edge: 0 SOA events, with ``en_late`` 7.42 ns and 7.34 ns after a track edge, met. The stop at ``ff_wcs`` with the clock parked in hold came back once the stress deck stepped 20 ps instead of 10 ps, and stays listed.
    * - E5
      - Three attempts at the ``hv_gate`` row are recorded, and a rail-to-rail stage puts
        the whole supply across the gate of its on device or from gate to drain of its
@@ -283,14 +287,14 @@ Its findings and what became of them:
        attempts' records. The kit's own IO cells, on the same hv devices with gates
        driven rail to rail, are characterised with their 3.3 V supply at up to 3.6 V
        (the fast corner of the kit's IO Liberty).
-     - Row ``hv_gate`` at every corner, printed unmet: STATUS_E5.
+     - Row ``hv_gate`` at every corner, printed unmet: 3.54 V at ff, 3.38 V at tt, 3.22 V at ss.
    * - E6
      - The hold-mode noise sweep stops at 20 GHz, where the output density still falls
        only as about f^-0.54.
      - minor
      - The hold sweep runs to 2 THz, where it has settled, and the bench prints its
        total at 1 THz beside it (168.7 and 169.2 uV at tt).
-     - ``noise`` at every corner (stretch row): STATUS_E6.
+     - ``noise`` at every corner (stretch row): 486.3 uV at tt and 518.4 uV at ff, missed, against 482.6 uV and 514.2 uV with the hold sweep to 20 GHz.
    * - E7
      - On a machine whose ``python3`` is the distribution's own, ``.ci/run`` and
        ``make capture`` stop at ``pip install`` with "externally-managed-environment".
@@ -299,7 +303,7 @@ Its findings and what became of them:
        the ``python3`` on PATH, and its ``bin`` comes first on the PATH of everything
        make starts. ``.ci/run`` installs ``python3-venv`` where it is missing.
      - ``.ci/run``, ``make test`` and ``make capture`` from a fresh clone with an empty
-       HOME and the system's own directories on PATH: STATUS_E7.
+       HOME and the system's own directories on PATH, with the system's Python 3.13: ``.ci/run`` passed (the run that made the statuses above), and so did ``make test`` and ``make capture``.
    * - E8
      - The design failures had grown to 999 lines, with entries that logged every
        trial.

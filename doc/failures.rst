@@ -503,6 +503,13 @@ ff at 3.135 V, ``vdd_logic`` 1.32 V                  0            3.202         
 ss, clock 4 ns later                                 0            3.2236         7.34 (hold)
 ===================================================  ===========  =============  ====================
 
+In ``make crossings`` on commit 2bfda47, after the stress deck went to 20 ps steps
+(Sign-off over its CPU budget, below), every stress run ended with 0 SOA events except
+``ff_wcs``, which stopped again at 130.9 ns in its second wake, the one with the clock
+parked in hold. It ran through at 10 ps, but the sign-off cannot afford 10 ps, so the
+stop stays listed. The lasting mend is to take ``hc_p`` down to its working level before
+the tails start, so that no 30 V/ns edge is left for the solver.
+
 The wake bench gave 0.0022 mV at tt, 0.0432 mV at ss and 0.0331 mV at ff, with ``ready``
 after 73.344, 73.553 and 73.242 ns as before. At ff the largest hv gate voltage is now
 ``XMBASEDNLATE`` gate to source (3.5405 V) instead of ``XMPBUPTIE`` gate to drain
@@ -590,4 +597,6 @@ powerdown           20 ps         50 ps         ff, 2.864 to 2.869 uA
 ==================  ============  ============  ==================================================
 
 At 20 ps the capture's THD moved by 1.7 dB, so it stays at 10 ps. Each change roughly
-halves its deck's time.
+halves its deck's time. The CI run of commit 2bfda47 then printed 8224 s and 232 s,
+141 minutes. The stress deck's 20 ps brought back the stop at ``ff_wcs`` in the crossings
+(above), and going back to 10 ps would cost about 670 s.
