@@ -507,7 +507,9 @@ In ``make crossings`` on commit 2bfda47, after the stress deck went to 20 ps ste
 (Sign-off over its CPU budget, below), every stress run ended with 0 SOA events except
 ``ff_wcs``, which stopped again at 130.9 ns in its second wake, the one with the clock
 parked in hold. It ran through at 10 ps, but the sign-off cannot afford 10 ps, so the
-stop stays listed. The lasting mend is to take ``hc_p`` down to its working level before
+stop stays listed. Its own netlist, run directly to 140 ns at 20 ps, went past the stop
+with ``trtol=1``, with the trapezoidal method (228 s) and also with 15 ps steps. None of
+these was tried at the other corners. The lasting mend is to take ``hc_p`` down to its working level before
 the tails start, so that no 30 V/ns edge is left for the solver.
 
 The wake bench gave 0.0022 mV at tt, 0.0432 mV at ss and 0.0331 mV at ff, with ``ready``
@@ -598,5 +600,7 @@ powerdown           20 ps         50 ps         ff, 2.864 to 2.869 uA
 
 At 20 ps the capture's THD moved by 1.7 dB, so it stays at 10 ps. Each change roughly
 halves its deck's time. The CI run of commit 2bfda47 then printed 8224 s and 232 s,
-141 minutes. The stress deck's 20 ps brought back the stop at ``ff_wcs`` in the crossings
+141 minutes, but the CI run of commit 9e526ea, with the same decks on the same machine,
+printed 9190 s and 294 s, 158 minutes, every bench about 12 % slower. The budget is
+therefore still open. The stress deck's 20 ps brought back the stop at ``ff_wcs`` in the crossings
 (above), and going back to 10 ps would cost about 670 s.
