@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from measure.cli import Report, main
-from measure.data import MeasureError, read_params, read_table, supply_currents, window_mean
+from measure.data import MeasureError, read_params, supply_currents, window_mean
 from measure.sampling import SAMPLE_LEAD, clock_edges
 from measure.soa import count_violations
 
@@ -163,7 +163,9 @@ def check_active_current(time, current, start, stop):
 
 
 def measure(folder):
-    table = read_table(folder / "sleep.txt")
+    # the SOA check reads sleep.txt, a large file, and hands its table on
+    soa = count_violations(folder, "sleep.txt")
+    table = soa.voltage.table
     params = read_params(folder / "sleep.params")
     sleep_at = params.number("t_sleep")
     measure_at = params.number("t_measure")
@@ -182,7 +184,6 @@ def measure(folder):
 
     currents = supply_currents(table, measure_at, stop)
     total = -sum(values for _, values in table.supplies())
-    soa = count_violations(folder, "sleep.txt")
 
     report = Report()
     report.figures["sleep_current_ua"] = 1e6 * sum(currents.values())
