@@ -37,12 +37,14 @@ Cload_p outp 0 0.5p
 Cload_n outn 0 0.5p
 
 * no rshunt: a shunt on every node would outweigh the power-down keeper when cold
-.option method=gear reltol=1e-4
+* KLU, as in the capture
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(inp) v(inn)
-tran 2p 29.5n 0 2p
+* steps of at most 5 ps: at tt and at tt sample 1 the feedthrough moved by 0.005 dB from 2 ps
+tran 2p 29.5n 0 5p
 wrdata feedthrough.txt v(outp) v(outn) v(inp) v(inn)
 set numdgt=12
 print ftest > feedthrough.params

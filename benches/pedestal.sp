@@ -15,9 +15,11 @@ Iref_set refg 0 100u
 XMref_diode refg refg refbias refbias sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 XMref iref refg refsup refsup sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 
-* input: 40 ns at each level, 50 ohm per pin
-Vsig_p sig_p 0 pwl(0 {vcm} 40n {vcm} 40.1n {vcm+0.125} 80n {vcm+0.125} 80.1n {vcm-0.125})
-Vsig_n sig_n 0 pwl(0 {vcm} 40n {vcm} 40.1n {vcm-0.125} 80n {vcm-0.125} 80.1n {vcm+0.125})
+* input: 20 ns at each level, 50 ohm per pin
+* Each level is held 15 ns after its step. At tt, samples 1 and 5, the pedestal came
+* out 0.017 and 0.009 mV higher than 35 ns after the step.
+Vsig_p sig_p 0 pwl(0 {vcm} 20n {vcm} 20.1n {vcm+0.125} 40n {vcm+0.125} 40.1n {vcm-0.125})
+Vsig_n sig_n 0 pwl(0 {vcm} 20n {vcm} 20.1n {vcm-0.125} 40n {vcm-0.125} 40.1n {vcm+0.125})
 Rsrc_p sig_p inp 50
 Rsrc_n sig_n inn 50
 
@@ -32,21 +34,22 @@ Cload_p outp 0 0.5p
 Cload_n outn 0 0.5p
 
 * no rshunt: a shunt on every node would outweigh the power-down keeper when cold
-.option method=gear reltol=1e-4
+* KLU, as in the capture
+.option method=gear reltol=1e-4 klu
 .control
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(clkp) v(clkn)
 * steps of at most 10 ps: at tt, sample 1, the pedestal moved by 0.04 mV from 5 ps
-tran 5p 121n 0 10p
+tran 5p 61n 0 10p
 wrdata pedestal.txt v(outp) v(outn) v(clkp) v(clkn)
 echo "levels 0,0.25,-0.25" > pedestal.params
-echo "t_level_0_start 30n" >> pedestal.params
-echo "t_level_0_stop 40.2n" >> pedestal.params
-echo "t_level_1_start 70n" >> pedestal.params
-echo "t_level_1_stop 80.2n" >> pedestal.params
-echo "t_level_2_start 110n" >> pedestal.params
-echo "t_level_2_stop 120.2n" >> pedestal.params
+echo "t_level_0_start 10n" >> pedestal.params
+echo "t_level_0_stop 20.2n" >> pedestal.params
+echo "t_level_1_start 30n" >> pedestal.params
+echo "t_level_1_stop 40.2n" >> pedestal.params
+echo "t_level_2_start 50n" >> pedestal.params
+echo "t_level_2_stop 60.2n" >> pedestal.params
 rusage time > cputime.txt
 .endc
 .end

@@ -54,10 +54,12 @@ Cload_p outp 0 0.5p
 Cload_n outn 0 0.5p
 
 * no rshunt: a shunt on every node would outweigh the power-down keeper when cold
-* abstol stays at its 1 pA default: at 0.1 pA ngspice stopped on the hold cascode
-* emitter's 30 V/ns fall as the switch tails start in the hold phase
 * maxwarns: ngspice stops printing SOA lines of a kind after 5 unless told otherwise
-.option method=gear reltol=1e-4 warn=1 maxwarns=1000000
+* Trapezoidal integration, default abstol: gear stopped at ff_wcs on the hold cascode
+* emitter's 30 V/ns fall as the switch tails start with the clock parked in hold, and
+* at ff with abstol 0.1 pA. At tt, ss and ff trap gave gear's SOA count and phase, and
+* its largest hv gate voltage within 0.1 mV.
+.option method=trap reltol=1e-4 warn=1 maxwarns=1000000
 .control
 set wr_singlescale
 set wr_vecnames

@@ -3,7 +3,7 @@
 .include ../build/logic/tha_control.spice
 
 * The track edge at 70.025 ns puts a sample at 69.525 ns, exactly 50 ns after wake rises.
-.param vcm=1.5 vdiff=0.2 trelease=19.525n tsettled=195n
+.param vcm=1.5 vdiff=0.2 trelease=19.525n tsettled=125n
 .csparam trelease={trelease}
 .csparam vdd_logic={vdd_logic}
 .csparam tsettled={tsettled}
@@ -51,7 +51,9 @@ set wr_vecnames
 save v(outp) v(outn) v(clkp) v(clkn) v(wake) v(ready)
 * Steps of at most 20 ps suit the DC input: the wake-up error moved by 5.6 uV at tt and
 * 3.9 uV at ff from 10 ps, and ready not at all.
-tran 5p 205n 0 20p
+* The held samples from 100 ns on stay within 20 uV of the one at 199.5 ns at tt, ss and
+* ff, so the settled sample is taken at 129.5 ns.
+tran 5p 135n 0 20p
 wrdata wake.txt v(outp) v(outn) v(clkp) v(clkn) v(wake) v(ready)
 echo "t_release $&trelease" > wake.params
 echo "t_settled $&tsettled" >> wake.params
