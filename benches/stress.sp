@@ -55,17 +55,16 @@ Cload_n outn 0 0.5p
 
 * no rshunt: a shunt on every node would outweigh the power-down keeper when cold
 * maxwarns: ngspice stops printing SOA lines of a kind after 5 unless told otherwise
-* Trapezoidal integration, default abstol: gear stopped at ff_wcs on the hold cascode
-* emitter's 30 V/ns fall as the switch tails start with the clock parked in hold, and
-* at ff with abstol 0.1 pA. At tt, ss and ff trap gave gear's SOA count and phase, and
-* its largest hv gate voltage within 0.1 mV.
-.option method=trap reltol=1e-4 warn=1 maxwarns=1000000
+* abstol stays at its 1 pA default: at 0.1 pA ngspice stopped on the hold cascode
+* emitter's 30 V/ns fall as the switch tails start in the hold phase
+.option method=gear reltol=1e-4 warn=1 maxwarns=1000000
 .control
 set wr_singlescale
 set wr_vecnames
-* Steps of at most 20 ps, fifty a period of the overdrive: at tt and ff the SOA count,
-* the largest hv gate voltage (within 0.1 mV) and the en_late phase were those of 10 ps.
-tran 5p 200n 0 20p
+* Steps of at most 15 ps. At 20 ps ngspice stopped at ff_wcs as the switch tails start
+* with the clock parked in hold, and the trapezoidal method stopped at ff_low and at ff
+* with the input common mode at 1.45 V as the tails start.
+tran 5p 200n 0 15p
 wrdata stress.txt all
 rusage time > cputime.txt
 .endc

@@ -506,11 +506,25 @@ ss, clock 4 ns later                                 0            3.2236        
 In ``make crossings`` on commit 2bfda47, after the stress deck went to 20 ps steps
 (Sign-off over its CPU budget, below), every stress run ended with 0 SOA events except
 ``ff_wcs``, which stopped again at 130.9 ns in its second wake, the one with the clock
-parked in hold. It ran through at 10 ps, but the sign-off cannot afford 10 ps, so the
-stop stays listed. Its own netlist, run directly to 140 ns at 20 ps, went past the stop
-with ``trtol=1``, with the trapezoidal method (228 s) and also with 15 ps steps. None of
-these was tried at the other corners. The lasting mend is to take ``hc_p`` down to its working level before
-the tails start, so that no 30 V/ns edge is left for the solver.
+parked in hold. It ran through at 10 ps, which would cost about 670 s of the budget.
+The stress deck now integrates with the trapezoidal method, as the sleep deck does. Run
+directly from their sign-off netlists, trap gave gear's figures in the same CPU time:
+
+=========  ==================  ==================  ==================  ===========
+Corner     SOA events          hv gate, V          ``late_phase_ns``   CPU, s
+=========  ==================  ==================  ==================  ===========
+tt         0, gear 0           3.38065, 3.38067    8.6018, 8.6020      322
+ss         0, gear 0           3.2236, 3.2235      1.3401, 1.3396      334
+ff         0, gear 0           3.54047, 3.54054    7.3604, 7.3609      338
+ff_wcs     0, gear stopped     3.5459              3.9738              337
+=========  ==================  ==================  ==================  ===========
+
+CROSSINGS_RESULT
+
+Taking ``hc_p`` to its working level before the tails start would remove the edge
+itself, but it needs a device on a node inside the drawn core, and the edge does the
+device no harm: ``Qhc`` takes the current within 60 ps, and no crossing counts an SOA
+event there. The core is left as drawn.
 
 The wake bench gave 0.0022 mV at tt, 0.0432 mV at ss and 0.0331 mV at ff, with ``ready``
 after 73.344, 73.553 and 73.242 ns as before. At ff the largest hv gate voltage is now
@@ -604,3 +618,33 @@ halves its deck's time. The CI run of commit 2bfda47 then printed 8224 s and 232
 printed 9190 s and 294 s, 158 minutes, every bench about 12 % slower. The budget is
 therefore still open. The stress deck's 20 ps brought back the stop at ``ff_wcs`` in the crossings
 (above), and going back to 10 ps would cost about 670 s.
+
+A second round took the transients themselves. Each deck was again run directly from a
+sign-off netlist of the CI run of commit 9e526ea, or measured from that run's waveforms:
+
+==================  ===============================  =========================================
+Deck                Change                           What moved (tt unless named)
+==================  ===============================  =========================================
+wake                settled sample at 129.5 ns       0.0078 to 0.0073 mV; from 100 ns the held
+                    instead of 199.5 ns              samples stay within 20 uV of the last one
+                                                     at tt, ss and ff
+pedestal            20 ns a level instead of 40 ns,  sample 1, 4.629 to 4.646 mV, sample 5,
+                    held 15 ns after the step        3.982 to 3.991 mV; 2 of 10 over 3 mV as
+                                                     before (``signoff sim``, tt)
+hold_feedthrough    5 ps instead of 2 ps, KLU        -60.4933 to -60.4982 dB, sample 1
+                                                     -53.1439 to -53.1456 dB
+capture             KLU                              nothing (THD and SINAD within 0.001 dB)
+==================  ===============================  =========================================
+
+The wake deck took 233 s at tt instead of 329 s, the pedestal samples 37 to 49 s
+instead of 66 to 85 s, and the feedthrough at tt 26 s instead of 54 s. KLU took 10 %
+(ff) and 14 % (tt) off 80 ns of the capture in paired runs. With KLU, every run of the
+capture, pedestal and feedthrough decks of that sign-off run, mismatch samples and
+planted faults included, found its operating point. Three cuts were not taken. KLU
+found no operating point for the stress deck at ``ff_wcs``, which starts in power-down,
+so it stays out of every deck that starts asleep. Starting the capture at 20 ns kept the
+THD at 1 GHz but moved the SINAD at 15.625 MHz from 70.33 to 70.13 dB, so the capture
+still starts at 50 ns. The sleep current still drifts by about 0.1 uA per microsecond
+at tt and ff, so its window stays at 1.5 to 2 us after the wake.
+
+CPU_RESULT
