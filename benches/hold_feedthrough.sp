@@ -37,8 +37,7 @@ Cload_p outp 0 0.5p
 Cload_n outn 0 0.5p
 
 * no rshunt: a shunt on every node would outweigh the power-down keeper when cold
-* KLU, as in the capture
-.option method=gear reltol=1e-4 klu
+.option method=gear reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

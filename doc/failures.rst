@@ -507,8 +507,8 @@ In ``make crossings`` on commit 2bfda47, after the stress deck went to 20 ps ste
 (Sign-off over its CPU budget, below), every stress run ended with 0 SOA events except
 ``ff_wcs``, which stopped again at 130.9 ns in its second wake, the one with the clock
 parked in hold. It ran through at 10 ps, which would cost about 670 s of the budget.
-The stress deck now integrates with the trapezoidal method, as the sleep deck does. Run
-directly from their sign-off netlists, trap gave gear's figures in the same CPU time:
+The trapezoidal method, run directly from the sign-off netlists, gave gear's figures in
+the same CPU time and ran ``ff_wcs`` through:
 
 =========  ==================  ==================  ==================  ===========
 Corner     SOA events          hv gate, V          ``late_phase_ns``   CPU, s
@@ -518,6 +518,12 @@ ss         0, gear 0           3.2236, 3.2235      1.3401, 1.3396      334
 ff         0, gear 0           3.54047, 3.54054    7.3604, 7.3609      338
 ff_wcs     0, gear stopped     3.5459              3.9738              337
 =========  ==================  ==================  ==================  ===========
+
+In ``make crossings`` with trap, though, stress stopped at ``ff_low`` (47.68 ns, on
+``XQREF``) and at ff with the input common mode at 1.45 V (124.3 ns, on ``XQTN``), both
+as the tails start, where gear had run through. Gear at 15 ps ran all three stopped
+cases through, with 0 SOA events, and the deck now steps at most 15 ps. ``trtol=1`` at
+20 ps also ran ``ff_low`` through, but took longer than 15 ps.
 
 CROSSINGS_RESULT
 
