@@ -61,10 +61,10 @@ Cload_n outn 0 0.5p
 .control
 set wr_singlescale
 set wr_vecnames
-* Steps of at most 15 ps. At 20 ps ngspice stopped at ff_wcs as the switch tails start
-* with the clock parked in hold, and the trapezoidal method stopped at ff_low and at ff
-* with the input common mode at 1.45 V as the tails start.
-tran 5p 200n 0 15p
+* Steps of at most 10 ps. Where the switch tails start, ngspice stopped at one crossing
+* or another with 15 ps or 20 ps steps, with abstol at 10 pA and with the trapezoidal
+* method, and at none with 10 ps.
+tran 5p 200n 0 10p
 wrdata stress.txt all
 rusage time > cputime.txt
 .endc

@@ -637,20 +637,25 @@ wake                settled sample at 129.5 ns       0.0078 to 0.0073 mV; from 1
 pedestal            20 ns a level instead of 40 ns,  sample 1, 4.629 to 4.646 mV, sample 5,
                     held 15 ns after the step        3.982 to 3.991 mV; 2 of 10 over 3 mV as
                                                      before (``signoff sim``, tt)
-hold_feedthrough    5 ps instead of 2 ps, KLU        -60.4933 to -60.4982 dB, sample 1
+hold_feedthrough    5 ps instead of 2 ps             -60.4933 to -60.4982 dB, sample 1
                                                      -53.1439 to -53.1456 dB
-capture             KLU                              nothing (THD and SINAD within 0.001 dB)
+capture             samples from 30 ns instead of    SINAD at 15.625 MHz 70.328 to 70.349 dB
+                    50 ns                            (THD at 1 GHz -67.704 to -67.703 dBc
+                                                     from 20 ns)
+capture             20 ps below 100 MHz input        SINAD at 15.625 MHz 70.328 to 70.310 dB
 ==================  ===============================  =========================================
 
 The wake deck took 233 s at tt instead of 329 s, the pedestal samples 37 to 49 s
-instead of 66 to 85 s, and the feedthrough at tt 26 s instead of 54 s. KLU took 10 %
-(ff) and 14 % (tt) off 80 ns of the capture in paired runs. With KLU, every run of the
-capture, pedestal and feedthrough decks of that sign-off run, mismatch samples and
-planted faults included, found its operating point. Three cuts were not taken. KLU
-found no operating point for the stress deck at ``ff_wcs``, which starts in power-down,
-so it stays out of every deck that starts asleep. Starting the capture at 20 ns kept the
-THD at 1 GHz but moved the SINAD at 15.625 MHz from 70.33 to 70.13 dB, so the capture
-still starts at 50 ns. The sleep current still drifts by about 0.1 uA per microsecond
+instead of 66 to 85 s, the feedthrough at tt 39 s instead of 54 s, and the capture at
+15.625 MHz 173 s at 20 ps against 250 s or more at 10 ps on the same loaded machine. Three cuts were
+not taken, and one was taken back. ngspice's KLU solver took 10 % (ff) and 14 % (tt) off 80 ns of the capture in
+paired runs, with the same THD and SINAD within 0.001 dB, and every run of the capture,
+pedestal and feedthrough decks of that sign-off run found its operating point with it.
+It found none, though, for the stress deck at ``ff_wcs`` and for the feedthrough deck at
+``ff_low`` in the crossings, so no deck uses it. Starting the capture at 20 ns kept the
+THD at 1 GHz but moved the SINAD at 15.625 MHz from 70.33 to 70.13 dB, so it starts at
+30 ns. The stress deck went back from 20 ps to 15 ps for the stops at the crossings
+(Track switch over 1.6 V on entering power-down at two crossings, above). The sleep current still drifts by about 0.1 uA per microsecond
 at tt and ff, so its window stays at 1.5 to 2 us after the wake.
 
 CPU_RESULT
