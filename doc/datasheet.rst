@@ -258,13 +258,6 @@ figures are in the results table and in the crossings record (``runs/crossings.t
   and is printed unmet with its best figure. The kit characterises its own IO cells, which
   drive the same hv devices from rail to rail, with their 3.3 V supply at up to 3.6 V.
 
-- Corner crossings. The stress run at ff with the wcs passives stops in ngspice as the
-  switch tails start in its second wake, with the clock parked in hold, so it has no
-  figure. It ran through with no SOA event at 10 ps steps, but the stress deck steps
-  20 ps to keep the sign-off within its CPU budget (design failures document, Track
-  switch over 1.6 V on entering power-down at two crossings). Every other crossing run
-  meets its rows.
-
 Two stretch rows are missed. They are printed and gate nothing:
 
 - Output noise misses 400 uV at every corner. ngspice has no periodic noise analysis, so

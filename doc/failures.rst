@@ -521,11 +521,33 @@ ff_wcs     0, gear stopped     3.5459              3.9738              337
 
 In ``make crossings`` with trap, though, stress stopped at ``ff_low`` (47.68 ns, on
 ``XQREF``) and at ff with the input common mode at 1.45 V (124.3 ns, on ``XQTN``), both
-as the tails start, where gear had run through. Gear at 15 ps ran all three stopped
-cases through, with 0 SOA events, and the deck now steps at most 15 ps. ``trtol=1`` at
-20 ps also ran ``ff_low`` through, but took longer than 15 ps.
+as the tails start, where gear had run through. Gear at 15 ps ran those three through,
+but stopped at ``ff_low_logic_high`` (47.44 ns), which had run through at 20 ps. Each
+run below is the crossing's own netlist run directly in ngspice to 140 ns, past both
+wakes:
 
-CROSSINGS_RESULT
+======================  ==========  ==============  ==========  ==============
+Setting                 ``ff_low``  ``ff_low``,     ``ff_wcs``  ff, vcm 1.45 V
+                                    logic high
+======================  ==========  ==============  ==========  ==============
+gear, 20 ps             through     through         stopped     through
+trap, 20 ps             stopped     no result       through     stopped
+gear, 15 ps             through     stopped         through     through
+gear, 15 ps, abstol     through     stopped         no result   through
+10 pA
+gear, 15 ps, trtol 1    through     through         through     through
+gear, 10 ps             through     through         through     through
+======================  ==========  ==============  ==========  ==============
+
+Slowing the rise of ``en_late`` fourfold (``XRLATE4`` at about 2 kohm) did not help
+either: at 20 ps ``ff_low`` still stopped, and ``ff_wcs`` counted 5 SOA events. The
+stress deck therefore steps at most 10 ps, the only setting that ran every stopped case
+through. It costs about 480 s a corner instead of 330 s.
+
+``make crossings`` on commit ce75952, with the stress deck at 10 ps, ran every case
+through (``runs/crossings.txt``). Every stress run counts 0 SOA events, ``ff_wcs``
+included (3.5459 V, ``en_late`` 3.97 ns after a track edge), and in the two cases built
+for it ``en_late`` rises 7.42 ns and 7.34 ns after a track edge, in the hold phase.
 
 Taking ``hc_p`` to its working level before the tails start would remove the edge
 itself, but it needs a device on a node inside the drawn core, and the edge does the
@@ -654,8 +676,7 @@ pedestal and feedthrough decks of that sign-off run found its operating point wi
 It found none, though, for the stress deck at ``ff_wcs`` and for the feedthrough deck at
 ``ff_low`` in the crossings, so no deck uses it. Starting the capture at 20 ns kept the
 THD at 1 GHz but moved the SINAD at 15.625 MHz from 70.33 to 70.13 dB, so it starts at
-30 ns. The stress deck went back from 20 ps to 15 ps for the stops at the crossings
+30 ns. The stress deck went back from 20 ps to 10 ps for the stops at the crossings
 (Track switch over 1.6 V on entering power-down at two crossings, above). The sleep current still drifts by about 0.1 uA per microsecond
 at tt and ff, so its window stays at 1.5 to 2 us after the wake.
 
-CPU_RESULT
