@@ -102,10 +102,10 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
      - Only ``wake``, ``powerdown`` and ``stress`` include the control logic.
      - CI prints each bench's CPU time and each configuration's wall time. The logic's
        420 transistors make ``stress`` about four times and ``wake`` about twice as
-       dear as before. The wake and stress decks now step at most 10 ps (wake settles at
-       200 ns), and the core's configuration runs beside the whole circuit's. The last
-       ``make check`` held 124 CPU minutes of ngspice analysis (the ``sleep`` bench 16 of
-       them) and took 27.3 minutes, the whole circuit on 7 cores and the core on one.
+       dear as before. The core's configuration runs beside the whole circuit's. In the
+       CI run of commit 933655c, ``make check`` held 7032 s and 106 s of ngspice analysis
+       (119 minutes, ``capture`` 35 of them, ``stress`` 26 and ``sleep`` 19) and took
+       27.6 minutes on 8 cores.
    * - R10
      - Rail-driven hv gates hold 3.465 V against a 3.3 V rating.
      - minor
@@ -175,7 +175,7 @@ and measurements of the whole-circuit benches, and reran ``stress``, ``wake`` an
        later, with the time the current takes to fall within 5 uA.
      - Row ``sleep_current`` at every corner (at most 5 uA): 1.31 uA at tt (within
        5 uA after 50 ns), 1.16 uA at ss (40 ns), 2.84 uA at ff (80 ns), met, in the CI
-       run of commit 2bfda47. The figures of commit 7e851d8 came from a block whose
+       run of commit 933655c. The figures of commit 7e851d8 came from a block whose
        sampler did not run (E1).
    * - D3
      - At ss with a 1.55 V input common mode the output comes within 0.24 to 0.30 V of
@@ -226,8 +226,8 @@ Second review of the built design
 A second review of the built design reproduced the 1 GHz THD with its own harmonic fit,
 reran ``sleep`` and ``stress`` at a few points, and tried the set-up on a stock Python.
 Its findings and what became of them are below. The statuses come from the CI run of
-commit 2bfda47 (``.ci/run`` from a clean clone), and those of the crossings from
-``make crossings`` on the same commit.
+commit 933655c (``.ci/run`` from a clean clone), and those of the crossings from
+``make crossings`` on commit ce75952, which has the same circuits and decks.
 
 .. list-table::
    :header-rows: 1

@@ -669,14 +669,21 @@ capture             20 ps below 100 MHz input        SINAD at 15.625 MHz 70.328 
 
 The wake deck took 233 s at tt instead of 329 s, the pedestal samples 37 to 49 s
 instead of 66 to 85 s, the feedthrough at tt 39 s instead of 54 s, and the capture at
-15.625 MHz 173 s at 20 ps against 250 s or more at 10 ps on the same loaded machine. Three cuts were
-not taken, and one was taken back. ngspice's KLU solver took 10 % (ff) and 14 % (tt) off 80 ns of the capture in
-paired runs, with the same THD and SINAD within 0.001 dB, and every run of the capture,
-pedestal and feedthrough decks of that sign-off run found its operating point with it.
-It found none, though, for the stress deck at ``ff_wcs`` and for the feedthrough deck at
-``ff_low`` in the crossings, so no deck uses it. Starting the capture at 20 ns kept the
-THD at 1 GHz but moved the SINAD at 15.625 MHz from 70.33 to 70.13 dB, so it starts at
-30 ns. The stress deck went back from 20 ps to 10 ps for the stops at the crossings
-(Track switch over 1.6 V on entering power-down at two crossings, above). The sleep current still drifts by about 0.1 uA per microsecond
-at tt and ff, so its window stays at 1.5 to 2 us after the wake.
+15.625 MHz 173 s at 20 ps against 250 s or more at 10 ps on the same loaded machine.
 
+ngspice's KLU solver took 10 % (ff) and 14 % (tt) off 80 ns of the capture in paired
+runs, with the same THD and SINAD within 0.001 dB, and every run of the capture,
+pedestal and feedthrough decks of that sign-off run found its operating point with it.
+It found none for the stress deck at ``ff_wcs``, which starts in power-down, nor for the
+feedthrough deck at ``ff_low`` in the crossings, so no deck uses it. Starting the capture
+at 20 ns kept the THD at 1 GHz but moved the SINAD at 15.625 MHz from 70.33 to 70.13 dB,
+so it starts at 30 ns. The sleep current still drifts by about 0.1 uA per microsecond at
+tt and ff, so its window stays at 1.5 to 2 us after the wake. The stress deck went back
+from 20 ps to 10 ps for the stops at the crossings (Track switch over 1.6 V on entering
+power-down at two crossings, above), at about 250 s more a corner.
+
+The CI run of commit 933655c, with every change above, printed 7032 s for the whole
+circuit and 106 s for the core, 119 minutes, and ``make check`` took 27.6 minutes on
+8 cores. Per run, ``capture`` took 193 s on average (243 s before), ``wake`` 205 s
+(339 s), ``pedestal`` 35 s (76 s), ``hold_feedthrough`` 36 s (72 s) and ``stress``
+517 s (325 s at 20 ps).
