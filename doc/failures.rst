@@ -542,7 +542,7 @@ gear, 10 ps             through     through         through     through
 Slowing the rise of ``en_late`` fourfold (``XRLATE4`` at about 2 kohm) did not help
 either: at 20 ps ``ff_low`` still stopped, and ``ff_wcs`` counted 5 SOA events. The
 stress deck therefore steps at most 10 ps, the only setting that ran every stopped case
-through. It costs about 480 s a corner instead of 330 s.
+through. In the CI run below it took 517 s a corner instead of 325 s at 20 ps.
 
 ``make crossings`` on commit ce75952, with the stress deck at 10 ps, ran every case
 through (``runs/crossings.txt``). Every stress run counts 0 SOA events, ``ff_wcs``
@@ -680,7 +680,7 @@ at 20 ns kept the THD at 1 GHz but moved the SINAD at 15.625 MHz from 70.33 to 7
 so it starts at 30 ns. The sleep current still drifts by about 0.1 uA per microsecond at
 tt and ff, so its window stays at 1.5 to 2 us after the wake. The stress deck went back
 from 20 ps to 10 ps for the stops at the crossings (Track switch over 1.6 V on entering
-power-down at two crossings, above), at about 250 s more a corner.
+power-down at two crossings, above), at about 190 s more a corner.
 
 The CI run of commit 933655c, with every change above, printed 7032 s for the whole
 circuit and 106 s for the core, 119 minutes, and ``make check`` took 27.6 minutes on
