@@ -1,4 +1,4 @@
-* stress: power-down, wake in track and in hold, then a 1 Vppd 1 GHz overdrive
+* stress: power-down, wake in track and in hold, then a 1 Vppd overdrive near 1 GHz
 .include ../spice/tha.spice
 .include ../build/logic/tha_control.spice
 
@@ -23,11 +23,15 @@ Iref_set refg 0 100u
 XMref_diode refg refg refbias refbias sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 XMref iref refg refsup refsup sg13_hv_pmos w=10u l=2u ng=2 as=2.65p ad=2.65p ps=16.06u pd=16.06u
 
-* input: 200 mV differential DC, then from 150 ns a 1 Vppd 1 GHz sine
+* input: 200 mV differential DC, then from 150 ns a 1 Vppd sine for 16 clock periods
+* At 10 3/16 input cycles a clock period the edges meet the input at 16 phases 22.5 degrees
+* apart, so some sample is held within 11.25 degrees of each peak. A whole number of cycles,
+* as at 1 GHz, meets every edge at the same phase.
+.param fover=1.01875e9
 Vdc_p dc_p 0 pwl(0 {vcm+0.1} 140n {vcm+0.1} 145n {vcm})
 Vdc_n dc_n 0 pwl(0 {vcm-0.1} 140n {vcm-0.1} 145n {vcm})
-Vsig_p sig_p dc_p sin(0 0.25 1e9 150n)
-Vsig_n sig_n dc_n sin(0 -0.25 1e9 150n)
+Vsig_p sig_p dc_p sin(0 0.25 {fover} 150n)
+Vsig_n sig_n dc_n sin(0 -0.25 {fover} 150n)
 Rsrc_p sig_p inp 50
 Rsrc_n sig_n inn 50
 
@@ -64,7 +68,7 @@ set wr_vecnames
 * Steps of at most 10 ps. Where the switch tails start, ngspice stopped at one crossing
 * or another with 15 ps or 20 ps steps, with abstol at 10 pA and with the trapezoidal
 * method, and at none with 10 ps.
-tran 5p 200n 0 10p
+tran 5p 312n 0 10p
 wrdata stress.txt all
 rusage time > cputime.txt
 .endc

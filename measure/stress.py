@@ -13,6 +13,13 @@ from measure.soa import count_violations, hv_gate_stress
 LATE_NODE = "xdut.xbias.en_late"
 PERIOD = 10e-9
 
+# The overdrive is where the differential input swings past the 200 mV of the DC part.
+# It must reach the pins at 0.9 Vppd or more, and meet the track edges at phases no
+# more than 25 degrees apart.
+OVERDRIVE_THRESHOLD = 0.3
+OVERDRIVE_MIN_SWING = 0.9
+OVERDRIVE_MAX_GAP = 25.0
+
 
 def breakdown(folder):
     """Report of the SOA count and the largest hv gate voltage, and the run's table."""
@@ -76,8 +83,48 @@ def running_wake_phase(table):
     return moment - track[track < moment][-1]
 
 
+def overdrive_phase_gap(table):
+    """Largest gap in degrees between the phases of the overdrive at the track edges.
+
+    A phase is the time from the input's first rising zero crossing over its mean
+    period, from its rising zero crossings, and only edges between the first and the
+    last crossing count.
+    """
+    signal = differential(table, "inp", "inn")
+    over = np.flatnonzero(np.abs(signal) > OVERDRIVE_THRESHOLD)
+    if over.size == 0:
+        raise MeasureError(f"the differential input never passes {OVERDRIVE_THRESHOLD} V, "
+                           f"so there was no overdrive")
+    start = over[0]
+    time, signal = table.column("time")[start:], signal[start:]
+    clock = differential(table, "clkp", "clkn")[start:]
+    swing = float(np.ptp(signal))
+    if swing < OVERDRIVE_MIN_SWING:
+        raise MeasureError(f"the overdrive reaches the pins at {swing:.3f} Vppd, "
+                           f"less than {OVERDRIVE_MIN_SWING} Vppd")
+
+    zeros = clock_edges(time, signal, rising=True)
+    if zeros.size < 2:
+        raise MeasureError("the overdrive has fewer than two rising zero crossings")
+    period = float(np.mean(np.diff(zeros)))
+    track = clock_edges(time, clock, rising=True)
+    track = track[(track > zeros[0]) & (track < zeros[-1])]
+    if track.size == 0:
+        raise MeasureError("no track edge falls within the overdrive")
+    phases = np.sort(np.mod((track - zeros[0]) / period, 1.0)) * 360.0
+    gaps = np.diff(np.append(phases, phases[0] + 360.0))
+    return float(np.max(gaps)), track.size
+
+
 def measure(folder):
     report, table = breakdown(folder)
+    gap, edges = overdrive_phase_gap(table)
+    report.figures["overdrive_phase_gap_deg"] = gap
+    report.notes.append(f"the overdrive met {edges} track edges, at phases at most {gap:.1f} degrees apart")
+    if gap > OVERDRIVE_MAX_GAP:
+        raise MeasureError(f"the overdrive meets the track edges with a gap of {gap:.1f} degrees "
+                           f"in phase, more than {OVERDRIVE_MAX_GAP}")
+
     phase = running_wake_phase(table)
     report.figures["late_phase_ns"] = 1e9 * phase
     state = "track" if phase < PERIOD / 2 else "hold"

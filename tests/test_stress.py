@@ -185,3 +185,37 @@ def test_running_wake_phase(moment, phase):
 def test_running_wake_failures(table, message):
     with pytest.raises(MeasureError, match=message):
         stress.running_wake_phase(table)
+
+
+# overdrive: 200 mV DC until 20 ns, then a sine of 0.5 V peak for 16 periods of a
+# 100 MHz clock with steep edges, clkp rising (track) at each multiple of 10 ns
+
+def overdrive_table(frequency, amplitude=0.5, columns=("inp", "inn", "clkp", "clkn")):
+    time = np.arange(0, 182e-9, 5e-12)
+    start = 20e-9
+    signal = np.where(time < start, 0.2, amplitude * np.sin(2 * np.pi * frequency * (time - start)))
+    clock = 0.2 * np.tanh(20 * np.sin(2 * np.pi * 100e6 * time))
+    nodes = {"inp": 1.5 + signal / 2, "inn": 1.5 - signal / 2, "clkp": 1.35 + clock / 2, "clkn": 1.35 - clock / 2}
+    return Table("stress.txt", {"time": time, **{f"v({name})": nodes[name] for name in columns}})
+
+
+@pytest.mark.parametrize("frequency, gap", [
+    (1.01875e9, 22.5),     # 3/16 of a cycle a period: 16 phases, evenly spread
+    (1.015625e9, 33.75),   # 5/32 of a cycle a period: 16 of 32 phases, largest gap 3/32
+    (1.0e9, 360.0),        # whole cycles: every edge at one phase
+])
+def test_overdrive_phase_gap(frequency, gap):
+    found, edges = stress.overdrive_phase_gap(overdrive_table(frequency))
+    assert found == pytest.approx(gap, abs=0.5)
+    assert edges == 16
+
+
+@pytest.mark.parametrize("table, message", [
+    (overdrive_table(1.01875e9, amplitude=0.25), "no overdrive"),
+    (overdrive_table(1.01875e9, amplitude=0.4), "0.800 Vppd"),
+    (overdrive_table(1.01875e9, columns=("inp", "clkp", "clkn")), "no column inn"),
+    (overdrive_table(1.01875e9, columns=("inp", "inn", "clkp")), "no column clkn"),
+])
+def test_overdrive_failures(table, message):
+    with pytest.raises(MeasureError, match=message):
+        stress.overdrive_phase_gap(table)
