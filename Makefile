@@ -60,7 +60,7 @@ PYTHON_EXE ?= python3
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_DIR := build/layout
-DEVICE_GDS := $(addprefix $(LAYOUT_DIR)/,$(addsuffix .gds,npn13G2_x4 npn13G2_x3 npn13G2v_x4 cmim_18p2))
+DEVICE_GDS := $(addprefix $(LAYOUT_DIR)/,$(addsuffix .gds,npn13G2_x4 npn13G2_x3 npn13G2v_x4 npn13G2v_x4_le4 cmim_18p2))
 
 layout: $(LAYOUT_DIR)/tha_core.gds
 

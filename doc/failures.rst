@@ -68,13 +68,14 @@ deck lost its ``.nodeset``, because dynamic gmin stepping recovers from the NaN 
 only when no node is forced. Every deck's operating point then converges at tt, ss and
 ff on the extracted core. ``abstol=1e-13`` cleared a 6e-24 s step in stress at ff.
 
-Self-heating stays off (``selft=0``) in the four switch-pair HBTs of the schematic core.
-Without it every sign-off deck's operating point converges on the schematic (``op``
-only, transients not run), but the optable deck (static clock in track) finds none at
-ff. The extracted core carries no such setting. With no mismatch, turning the switches'
-heating on moves the pedestal from 2.10 mV to 1.76 mV, the hold feedthrough at 1 GHz
-from -61.78 dB to -61.80 dB and THD at 1.015625 GHz (capture) from -57.05 dBc to
--57.14 dBc.
+Self-heating was then turned off (``selft=0``) in the four switch-pair HBTs of the
+schematic core, because with it on the optable deck (static clock in track) found no
+operating point at ff. The extracted core never carried such a setting. With no
+mismatch, turning the switches' heating on moved the pedestal from 2.10 mV to 1.76 mV,
+the hold feedthrough at 1 GHz from -61.78 dB to -61.80 dB and THD at 1.015625 GHz
+(capture) from -57.05 dBc to -57.14 dBc. Since the track switches became npn13G2v
+(Track switch over 1.6 V in an overdrive near 1 GHz, below), the optable deck finds its
+operating points with the heating on, and the schematic sets no ``selft``.
 
 Switch tails kicked by the bias lines on wake-up
 ------------------------------------------------
@@ -687,3 +688,89 @@ circuit and 106 s for the core, 119 minutes, and ``make check`` took 27.6 minute
 8 cores. Per run, ``capture`` took 193 s on average (243 s before), ``wake`` 205 s
 (339 s), ``pedestal`` 35 s (76 s), ``hold_feedthrough`` 36 s (72 s) and ``stress``
 517 s (325 s at 20 ps).
+
+Track switch over 1.6 V in an overdrive near 1 GHz
+--------------------------------------------------
+
+A capture at 1.015625 GHz with 1 Vppd (0.25 V a pin) put ``Qt_p`` and ``Qt_n`` at 1.660 V
+Vce at ff, for 5 to 20 ps at each clock edge met with the hold node near the top of the
+range. As the clock crosses, both switch bases sit at the crossing level, so the common
+tail falls to about 0.78 V while ``h`` still sits at about 2.44 V. The stress bench
+had not seen it, because its overdrive was exactly 1 GHz, ten cycles a clock period, so
+every edge met the input at one phase. Its overdrive now runs at 1.01875 GHz for 16 clock
+periods, which meets the edges at 16 phases 22.5 degrees apart, and the measurement fails
+unless it does. With the core as it was, that bench counted 2 SOA events at tt
+(1.605 V) and 2 at ff (1.661 V) and none at ss (``signoff sim``, one corner each,
+extracted core).
+
+The first trials edited the extracted netlist of a ff capture deck, driven at
+1.015625 GHz for 32 clock periods (0.25 V a pin for the Vce, 0.125 V for THD). The
+largest Vce is between the terminals of ``Qt``, or of ``Qt`` and its cascode together.
+
+=======================================  ===========  ==========  ==========
+Change                                   Largest Vce  SOA events  THD, ff
+=======================================  ===========  ==========  ==========
+none                                     1.660 V      2           -60.93 dBc
+tail capacitors 0.4 pF to 2 pF           1.629 V      2           -62.02 dBc
+npn13G2v cascode over ``Qt`` on ``vhc``  1.667 V      0           -60.21 dBc
+``Qt`` npn13G2v, Nx = 4, le = 2.5 um     1.654 V      0           -60.54 dBc
+=======================================  ===========  ==========  ==========
+
+Larger tail capacitors only slow the tail's fall. A cascode would add a node that
+floats in hold and in power-down, as ``hc`` does, whose first tail current stopped
+ngspice at the crossings before (Track switch over 1.6 V on entering power-down at two
+crossings, above). ``Qt`` as an npn13G2v, rated 2.2 V, was drawn first at le = 2.5 um,
+from the hold cascode's own PCell. Stress then counted no SOA event at tt, ss or ff, and
+the worst pedestal of the 10 mismatch samples fell to 1.89 mV, but THD at tt fell from
+-67.72 dBc to -63.79 dBc (H3 -63.99 dBc, H5 -78.15 dBc), and the model, which has no
+term for it, missed ``model_agreement`` with 4.10 dB. At 4.5 mA that device sits near
+quasi-saturation, from its internal collector resistance of 153 ohm at Nx = 4 and
+le = 2.5 um. The drawn le = 2.5 um core gives the second row below, and the other rows
+edit its extracted netlist (the first row at ff is the unedited capture of the core as
+it was):
+
+=====================  ==========  ==========
+``Qt``                 THD, tt     THD, ff
+=====================  ==========  ==========
+npn13G2 (before)       -67.75 dBc  -60.93 dBc
+npn13G2v, le = 2.5 um  -63.79 dBc  -60.39 dBc
+npn13G2v, le = 3.5 um  -67.62 dBc  -59.88 dBc
+npn13G2v, le = 4 um    -67.58 dBc  -59.77 dBc
+npn13G2v, le = 5 um    -67.69 dBc  -59.51 dBc
+two of le = 2.5 um     -68.27 dBc  -59.49 dBc
+=====================  ==========  ==========
+
+We kept le = 4 um, whose H5 is back under -100 dBc at tt, in a PCell cell of its own.
+The switch rows of the drawn core are spaced for the taller cell, so the core grows by
+3.09 um, and the base and collector fingers inside the cell put 4.07 fF between ``clkp``
+and each hold node, where the old cell's wiring gave 0.07 fF. The extraction now lists
+the devices in another order, so the mismatch samples are new draws. On the old draws
+the le = 2.5 um device alone took the worst pedestal from 4.65 mV to 3.73 mV.
+
+The kept core was run one bench and one corner at a time (``signoff sim``, extracted
+core). The figures before are from the last sign-off run, except the first two rows,
+which are the new stress deck on the core as it was:
+
+===================================  ==================  ==================
+Figure                               Kept core           Before
+===================================  ==================  ==================
+SOA events (``stress``), tt, ss, ff  0, 0, 0             2, 0, 2
+Largest ``Qt`` Vce, ff (its limit)   1.653 V (2.2 V)     1.661 V (1.6 V)
+``hv_gate``, ff                      3.5405 V            3.5405 V
+THD at 1.015625 GHz, tt and ff       -67.62, -59.76 dBc  -67.72, -60.93 dBc
+THD, worst of 5 mismatch samples     -64.59 dBc          -64.43 dBc
+``model_agreement``, tt              0.94 dB             1.51 dB
+Bandwidth, ss                        7.755 GHz           7.797 GHz
+Feedthrough, ss and tt               -60.24, -60.58 dB   -60.15, -60.50 dB
+Feedthrough, worst mismatch sample   -52.56 dB           -53.15 dB
+Pedestal, worst of 10 samples        2.36 mV             4.65 mV
+Noise, ff                            518.3 uV            518.4 uV
+===================================  ==================  ==================
+
+With the npn13G2v switches, the schematic's own switch pairs no longer need ``selft=0``
+(Operating point stalls with HBT self-heating, above). At tt their heating moves the
+pedestal from 0.08 mV to 0.17 mV, THD from -67.09 dBc to -67.31 dBc and the feedthrough
+by 0.006 dB (``signoff sim ... --schematic``, and the same decks edited).
+
+The stress deck now runs to 312 ns instead of 200 ns, and took 360 to 400 s a corner
+alone on the machine.

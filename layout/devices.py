@@ -12,6 +12,7 @@ DEVICES = {
     "npn13G2_x4": ("npn13G2", {"Nx": 4}),
     "npn13G2_x3": ("npn13G2", {"Nx": 3}),
     "npn13G2v_x4": ("npn13G2V", {"Nx": 4, "le": "2.5u"}),
+    "npn13G2v_x4_le4": ("npn13G2V", {"Nx": 4, "le": "4u"}),
     "cmim_18p2": ("cmim", {"w": "18.2u", "l": "18.2u"}),
 }
 

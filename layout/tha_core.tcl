@@ -12,7 +12,6 @@ set pitch 7.5            ;# device rows
 set gap 5.0              ;# between hold capacitor units
 set unit 18.2            ;# cmim side
 set array_bottom 14.5    ;# lowest MIM edge
-set bottom -61.0         ;# lower cell edge, where the pins end
 
 # npn13G2 cells: centre offset from the cell origin, half length of the bars
 # (collector bar, base bar) and the bar heights
@@ -25,16 +24,22 @@ set c_hi 1.46
 set b_lo -1.26
 set b_hi -1.02
 
-# npn13G2V cell of the hold cascode (Nx = 4, le = 2.5 um): centre offset from the
-# cell origin, half lengths of the collector and base bars, bar heights from the centre
+# npn13G2V cells (Nx = 4) of the track switch (le = 4 um) and the hold cascode
+# (le = 2.5 um): half height, which is also the centre's offset from the cell origin
+# in y, and the common centre offset in x and half lengths of the collector and base
+# bars. The collector bar lies 1.45 to 2.1 um below the top edge, the base bar as far
+# above the bottom edge.
+set v_half(track) 5.1
+set v_half(cascode) 4.35
 set v_centre_x 7.38
-set v_centre_y 4.35
 set v_c_half 4.68
 set v_b_half 4.035
-set v_c_lo 2.25
-set v_c_hi 2.9
-set v_b_lo -2.9
-set v_b_hi -2.25
+foreach kind {track cascode} {
+    set v_c_lo($kind) [expr {$v_half($kind) - 2.1}]
+    set v_c_hi($kind) [expr {$v_half($kind) - 1.45}]
+    set v_c_mid($kind) [expr {$v_half($kind) - 1.775}]
+    set v_b_mid($kind) [expr {1.775 - $v_half($kind)}]
+}
 
 # tracks of a half over its column, as r ranges
 set track(vee) {-10.4 -9.1}
@@ -51,11 +56,9 @@ array set net {
      1,b b_n   1,h h_n   1,tail tail_sn
 }
 
-# rows, top to bottom: follower and dummy alternate so both centroids sit on row 3,
-# then the switch pair, with the hold switch's cascode drawn below them
+# rows, top to bottom: follower and dummy alternate so both centroids sit on row 3
 set rows {
     {dummy x3} {follower x4} {dummy x3} {follower x4} {dummy x3}
-    {track x4} {hold x4}
 }
 
 proc num {value} { return [format %.3f $value] }
@@ -117,7 +120,7 @@ proc tap {side y r_bar r_track y_lo y_hi} {
 
 # devices
 gds readonly true
-foreach cell {npn13G2_x4 npn13G2_x3 npn13G2v_x4 cmim_18p2} {
+foreach cell {npn13G2_x4 npn13G2_x3 npn13G2v_x4 npn13G2v_x4_le4 cmim_18p2} {
     gds read $build/$cell.gds
 }
 load tha_core
@@ -128,27 +131,48 @@ for {set k 0} {$k < [llength $rows]} {incr k} {
     lappend row_y [expr {-$pitch * $k}]
 }
 
-foreach side {-1 1} {
-    foreach device $rows y $row_y {
-        lassign $device role size
-        if {$side < 0} {
-            getcell npn13G2_$size child 0 0 parent [num [expr {[xat $side 0] - $offset($size)}]] [num $y]
-        } else {
-            getcell npn13G2_$size h child 0 0 parent [num [expr {[xat $side 0] + $offset($size)}]] [num $y]
-        }
+# Below them the track switch, the hold switch and the hold switch's cascode, spaced to
+# keep the 0.39 um between guard rings that the other rows have. An npn13G2 cell
+# reaches 3.78 um above its centre and 3.33 um below it.
+set y_track [expr {[lindex $row_y end] - 3.33 - 0.39 - $v_half(track)}]
+set y_hold [expr {$y_track - $v_half(track) - 0.39 - 3.78}]
+set y_cascode [expr {$y_hold - 3.33 - 0.39 - $v_half(cascode)}]
+
+# the d lines cross below the cascodes, and the pins end at the lower cell edge
+set y_cross [expr {$y_cascode - 4.93}]
+set bottom [expr {$y_cascode - 7.93}]
+
+proc place_npn {size side y} {
+    global offset
+    if {$side < 0} {
+        getcell npn13G2_$size child 0 0 parent [num [expr {[xat $side 0] - $offset($size)}]] [num $y]
+    } else {
+        getcell npn13G2_$size h child 0 0 parent [num [expr {[xat $side 0] + $offset($size)}]] [num $y]
     }
 }
 
-# The cascode's cell is 8.7 um tall, so its row sits 8.07 um below the hold switch
-# to keep the 0.39 um between guard rings that the other rows have.
-set y_cascode [expr {[lindex $row_y end] - 8.07}]
-set v_y [num [expr {$y_cascode - $v_centre_y}]]
-getcell npn13G2v_x4 child 0 0 parent [num [expr {[xat -1 0] - $v_centre_x}]] $v_y
-getcell npn13G2v_x4 h child 0 0 parent [num [expr {[xat 1 0] + $v_centre_x}]] $v_y
+proc place_npn_v {cell kind side y} {
+    global v_centre_x v_half
+    set origin_y [num [expr {$y - $v_half($kind)}]]
+    if {$side < 0} {
+        getcell $cell child 0 0 parent [num [expr {[xat $side 0] - $v_centre_x}]] $origin_y
+    } else {
+        getcell $cell h child 0 0 parent [num [expr {[xat $side 0] + $v_centre_x}]] $origin_y
+    }
+}
+
+foreach side {-1 1} {
+    foreach device $rows y $row_y {
+        place_npn [lindex $device 1] $side $y
+    }
+    place_npn_v npn13G2v_x4_le4 track $side $y_track
+    place_npn x4 $side $y_hold
+    place_npn_v npn13G2v_x4 cascode $side $y_cascode
+}
 
 # follower and dummy rows
 foreach side {-1 1} {
-    foreach device [lrange $rows 0 4] y [lrange $row_y 0 4] {
+    foreach device $rows y $row_y {
         lassign $device role size
         set half $bar($size)
 
@@ -169,13 +193,11 @@ foreach side {-1 1} {
 }
 
 # switch rows
-set y_track [lindex $row_y 5]
-set y_hold [lindex $row_y 6]
 set c_mid [expr {($c_lo + $c_hi) / 2.0}]
 set b_mid [expr {($b_lo + $b_hi) / 2.0}]
 foreach side {-1 1} {
     # track switch: collector on h, emitter on the tail
-    barvia [xat $side 0] [expr {$y_track + $c_mid}]
+    barvia [xat $side 0] [expr {$y_track + $v_c_mid(track)}]
     via 2 3 [xat $side -2.1] $y_track
 
     # hold switch: collector on the cascode's emitter, emitter on the tail
@@ -183,18 +205,20 @@ foreach side {-1 1} {
     via 2 3 [xat $side -2.1] $y_hold
 
     # cascode: collector outwards to b, emitter on hc
-    tap $side $y_cascode -$v_c_half -5.0 [expr {$y_cascode + $v_c_lo}] [expr {$y_cascode + $v_c_hi}]
+    tap $side $y_cascode -$v_c_half -5.0 [expr {$y_cascode + $v_c_lo(cascode)}] \
+        [expr {$y_cascode + $v_c_hi(cascode)}]
     via 2 3 [xat $side 2.3] $y_cascode
 
     # bases run in on metal 1 and meet their mirror at x = 0
-    foreach y [list $y_track $y_hold] {
-        hrect $side m1 $bar(x4) [expr {$y + $b_lo}] $column [expr {$y + $b_hi}]
+    hrect $side m1 $bar(x4) [expr {$y_hold + $b_lo}] $column [expr {$y_hold + $b_hi}]
+    foreach kind {track cascode} y [list $y_track $y_cascode] {
+        hrect $side m1 $v_b_half [expr {$y + $v_b_mid($kind) - 0.325}] \
+            $column [expr {$y + $v_b_mid($kind) + 0.325}]
     }
-    hrect $side m1 $v_b_half [expr {$y_cascode + $v_b_lo}] $column [expr {$y_cascode + $v_b_hi}]
 }
 
 # clock and cascode bias pins
-set y_clkp [expr {$y_track + $b_mid}]
+set y_clkp [expr {$y_track + $v_b_mid(track)}]
 set y_clkn [expr {$y_hold + $b_mid}]
 via 1 2 -1.0 $y_clkp
 rect m2 -1.2 $y_clkp -0.8 $bottom
@@ -204,9 +228,8 @@ rect m2 0.8 $y_clkn 1.2 $bottom
 # trunks of each half
 set y_top_h 7.1
 set y_vcf 5.0
-set y_cross -58.0
 foreach side {-1 1} {
-    trunk $side h [expr {$y_track + $c_mid - 0.13}] $y_top_h
+    trunk $side h [expr {$y_track + $v_c_mid(track) - 0.13}] $y_top_h
     trunk $side vcf [expr {[lindex $row_y 4] + $c_mid}] [expr {$y_vcf + 0.43}]
     trunk $side b [expr {$b_mid + 0.43}] $bottom
     trunk $side d [expr {$b_mid + 0.43}] [expr {$y_cross - 0.4}]
@@ -231,7 +254,7 @@ foreach side {-1 1} {
     hrect $side ptap -10.2 [expr {$y_tie_bottom - 0.2}] -9.3 [expr {$y_tie_top + 0.2}]
     hrect $side ptapc -10.0 $y_tie_bottom -9.5 $y_tie_top
     hrect $side m1 -10.1 $y_tie_bottom -9.4 $y_tie_top
-    foreach y [concat $row_y $y_cascode] {
+    foreach y [concat $row_y $y_track $y_hold $y_cascode] {
         via 1 3 [xat $side -9.75] [expr {$y + 2.5}]
     }
     trunk $side vee $bottom [expr {$array_bottom + 1.5}]
@@ -297,7 +320,7 @@ tag d_n m3 3.0 [expr {$bottom + 0.5}]
 tag d_p m4 -3.0 [expr {$bottom + 0.5}]
 tag clkp m2 -1.0 [expr {$bottom + 0.5}]
 tag clkn m2 1.0 [expr {$bottom + 0.5}]
-tag vhc m1 0.0 [expr {$y_cascode + ($v_b_lo + $v_b_hi) / 2.0}]
+tag vhc m1 0.0 [expr {$y_cascode + $v_b_mid(cascode)}]
 tag vcf m2 0.0 $y_vcf
 tag vee m3 [xat -1 -9.75] [expr {$bottom + 0.5}]
 

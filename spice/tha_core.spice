@@ -19,20 +19,18 @@ XQd_n2 vcf d_p h_n vee npn13G2 Nx=3
 XQd_n3 vcf d_p h_n vee npn13G2 Nx=3
 
 * switch pairs: clkp high is track
-* Self-heating is off in the switches only. With it on, ngspice finds no operating
-* point for a static track clock at ff. Their heating lowers the pedestal by 0.3 mV
-* at tt and moves feedthrough and THD by 0.1 dB or less. The extracted core carries
-* no selft, so every run on the drawn core has it on.
-* The cascodes are npn13G2v, rated 2.2 V Vce, because on entering power-down b
-* reaches vcc within 2 ns while hc lags, which took an npn13G2 past its 1.6 V.
-* At le = 2.5 um they cost 0.6 GHz of track bandwidth, against 0.9 GHz at 5 um.
-* Nx = 4 keeps them out of quasi-saturation in hold (beta near 600), where Nx = 2
-* fell to a beta of 116.
-XQt_p h_p clkp tail_sp vee npn13G2 Nx=4 selft=0  ; 4.5 mA
-XQh_p hc_p clkn tail_sp vee npn13G2 Nx=4 selft=0
+* The track switches and the cascodes are npn13G2v, rated 2.2 V Vce. A held sample
+* near the top of a 1 Vppd overdrive leaves h 1.66 V above the tail as the clock
+* crosses, and on entering power-down b reaches vcc within 2 ns while hc lags.
+* The track switch needs le = 4 um to stay out of quasi-saturation at 4.5 mA, and
+* at 2.5 um the THD at tt fell by 4 dB. At le = 2.5 um the cascodes cost 0.6 GHz of
+* track bandwidth, against 0.9 GHz at 5 um. Nx = 4 keeps them out of quasi-saturation
+* in hold (beta near 600), where Nx = 2 fell to a beta of 116.
+XQt_p h_p clkp tail_sp vee npn13G2v Nx=4 le=4u ; 4.5 mA
+XQh_p hc_p clkn tail_sp vee npn13G2 Nx=4
 XQhc_p b_p vhc hc_p vee npn13G2v Nx=4 le=2.5u ; keeps Qh under 1.6 V when cold
-XQt_n h_n clkp tail_sn vee npn13G2 Nx=4 selft=0
-XQh_n hc_n clkn tail_sn vee npn13G2 Nx=4 selft=0
+XQt_n h_n clkp tail_sn vee npn13G2v Nx=4 le=4u
+XQh_n hc_n clkn tail_sn vee npn13G2 Nx=4
 XQhc_n b_n vhc hc_n vee npn13G2v Nx=4 le=2.5u
 
 * hold capacitors, 1 pF a side in two units
