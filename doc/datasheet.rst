@@ -27,9 +27,11 @@ capacitor sees no base current.
 
 Every tail current is mirrored from a 100 uA reference at ``iref``. In power-down hv MOS
 switches cut all of them, and a weak keeper holds the internal rails at levels chosen to
-keep every HBT inside its breakdown limits. The hold switch's cascode is an npn13G2v,
-rated 2.2 V, because on entering power-down its collector follows ``b`` to vcc within
-2 ns while its emitter lags.
+keep every HBT inside its breakdown limits. The track switch and the hold switch's
+cascode are npn13G2v, rated 2.2 V. At a clock edge met with the hold node near the top
+of a 1 Vppd overdrive, the hold node sits up to 1.66 V above the switch tail, and on
+entering power-down the cascode's collector follows ``b`` to vcc within 2 ns while its
+emitter lags.
 On waking, the rails and the input stage start first, gated sinks pull each hold node
 down to its working level, and the switch tails start about 20 ns later. The gain from
 the input pins to the held output is about 0.6.
@@ -229,7 +231,7 @@ ends in a long hold, and the noise deck), then runs the transistor capture at
 1.015625 GHz and compares the two THD figures. The fitted parameters of the last
 ``make spectra`` are in ``runs/model_parameters.json`` and its records in
 ``runs/spectra.txt``. With clock jitter the records follow the jitter-limited SNR,
--20 log10(2 pi f sigma), within 0.3 dB wherever jitter dominates.
+-20 log10(2 pi f sigma), within 0.5 dB wherever jitter dominates.
 
 Results
 -------

@@ -311,6 +311,12 @@ commit 933655c (``.ci/run`` from a clean clone), and those of the crossings from
      - Each entry is a short note of symptom, cause and fix, with the figures that
        decided it.
      - Design failures.
+   * - E9
+     - An overdrive whose phase walks past the clock edges puts ``Qt`` at 1.66 V at ff.
+       At 1 GHz ``stress`` met one phase.
+     - serious
+     - ``Qt`` on npn13G2v (2.2 V), overdrive over 16 phases.
+     - ``hbt_breakdown``: 0 at every corner, met.
 
 Plan review of the clock receiver
 ---------------------------------

@@ -64,7 +64,7 @@ Sources: _extracted core_ is the whole circuit with `tha_core` simulated from it
 
 The core configuration also passed the kit's DRC with no error and LVS with a match, and its planted layout fault was caught. The drawn core is described in the layout document (Drawn sampling core). The rows `startup_soa`, `startup_current`, `sleep_current`, `sleep_soa`, `output_headroom`, `hv_gate`, `model_thd` and `wake_ready` are the project's own, beyond the specification.
 
-No HBT passes its limits at tt, ss or ff. The hold-switch cascodes `Qhc` are npn13G2v, rated 2.2 V, because on entering power-down their collectors follow `b` to vcc within 2 ns while their emitters lag, which took the npn13G2 that stood there before past 1.6 V (design failures, Hold cascodes over 1.6 V on npn13G2). The gate-voltage row misses because every hv gate that the level shifter and the bias logic drive from rail to rail sees the whole supply, and the stress bench takes the gate voltage to the drain as well as to the source. Three attempts at reduced gate rails are recorded, the third with a second hv device in series in every switch that blocks the supply, and none kept an operating point in every deck (design failures, hv MOS gates over the process rating). The row is therefore marked out of reach with those three records and stays printed as unmet, against its 3.3 V limit, with its best figure of 3.54 V at ff. For comparison, the kit's own IO cells use the same hv devices with their gates driven rail to rail, and the kit characterises them with their 3.3 V supply at 3.0, 3.3 and 3.6 V (the slow, typical and fast corners of its IO Liberty).
+No HBT passes its limits at tt, ss or ff. The hold-switch cascodes `Qhc` are npn13G2v, rated 2.2 V, because on entering power-down their collectors follow `b` to vcc within 2 ns while their emitters lag, which took the npn13G2 that stood there before past 1.6 V (design failures, Hold cascodes over 1.6 V on npn13G2). The track switches `Qt` are npn13G2v too, because at a clock edge met with a hold node near the top of a 1 Vppd overdrive the hold node sits up to 1.66 V above the switch tail (design failures, Track switch over 1.6 V in an overdrive near 1 GHz). The stress bench therefore runs its overdrive at 1.01875 GHz for 16 clock periods, so that the clock edges meet the input at 16 phases 22.5 degrees apart, and fails unless they do. The gate-voltage row misses because every hv gate that the level shifter and the bias logic drive from rail to rail sees the whole supply, and the stress bench takes the gate voltage to the drain as well as to the source. Three attempts at reduced gate rails are recorded, the third with a second hv device in series in every switch that blocks the supply, and none kept an operating point in every deck (design failures, hv MOS gates over the process rating). The row is therefore marked out of reach with those three records and stays printed as unmet, against its 3.3 V limit, with its best figure of 3.54 V at ff. For comparison, the kit's own IO cells use the same hv devices with their gates driven rail to rail, and the kit characterises them with their 3.3 V supply at 3.0, 3.3 and 3.6 V (the slow, typical and fast corners of its IO Liberty).
 
 The wake sequencer `tha_control` runs on the kit's standard cells from `vdd_logic` in the wake, powerdown and stress decks, with its own 100 MHz clock running throughout, so the power-down current includes what the gated logic still draws (most of it is the clock gate's own clock input). Its testbench and reset test run in Icarus on the RTL and on the gates from Yosys. It also goes through the stock OpenROAD flow at 100 MHz on `clk`. The flow repairs at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, and after routing each corner is timed on its own from the routed layout with its extracted parasitics and a 5 % derate, early and late. `wake` and `rst_n` are asynchronous and `wake_cycles` is quasi-static, so they are held to a one-period maximum delay without a hold check, and `en` gets 2 ns from them. The constraints file gives the reasons.
 
@@ -117,7 +117,7 @@ The gain from the input pins to the held output is about 0.6. The held different
 | Cell | File | Contents |
 |---|---|---|
 | `tha_input_buffer` | `spice/tha_input_buffer.spice` | npn13G2 pair (Nx = 4, 3 mA a side), 2 x 164 ohm degeneration, npn13G2v cascodes biased from a replica on the degeneration midpoint, 111 ohm loads from `vcf`, npn13G2v followers that drive the dummies |
-| `tha_core` | `spice/tha_core.spice` | per side: follower (2 x Nx = 4), dummy (3 x Nx = 3), track and hold switches with the hold switch's npn13G2v cascode, 1 pF cap_cmim in two units; drawn in Magic by `layout/tha_core.tcl` and simulated from its extraction |
+| `tha_core` | `spice/tha_core.spice` | per side: follower (2 x Nx = 4), dummy (3 x Nx = 3), npn13G2v track switch (Nx = 4, le = 4 um), hold switch with its npn13G2v cascode, 1 pF cap_cmim in two units; drawn in Magic by `layout/tha_core.tcl` and simulated from its extraction |
 | `tha_output_buffer` | `spice/tha_output_buffer.spice` | hv PMOS source followers (400 um) with their n-wells on their sources, 0.5 mA hv PMOS current sources, and a long PMOS diode on each output that holds it in power-down |
 | `tha_bias` | `spice/tha_bias.spice` | cascoded NMOS mirror from `iref`, npn tails for the input pair, hv NMOS tails elsewhere, `vcf`, `vhc` and `vcasn`, power-down switches, the power-down keeper that holds `vcasn`, `vhc`, the tail nodes and the hold nodes, the `vcf` preload over a wake, and the delayed enable that starts the switch tails about 20 ns after the rest and stops them with the rest |
 | `tha_level_shifter` | `spice/tha_level_shifter.spice` | 1.2 V to 3.3 V level shifter that falls to power-down when `vdd_logic` is lost |
