@@ -227,7 +227,7 @@ A second review of the built design reproduced the 1 GHz THD with its own harmon
 reran ``sleep`` and ``stress`` at a few points, and tried the set-up on a stock Python.
 Its findings and what became of them are below. The statuses come from the CI run of
 commit 933655c (``.ci/run`` from a clean clone), and those of the crossings from
-``make crossings`` on commit ce75952, which has the same circuits and decks.
+``make crossings`` on commit b8b786f, which has the same circuits and decks.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +263,7 @@ commit 933655c (``.ci/run`` from a clean clone), and those of the crossings from
      - serious
      - ``XMLATEOFF`` pulls ``en_late`` down from ``en_hv_b``, so the switch tails stop
        with ``en_hv``. It is off while enabled, so the wake does not move.
-     - ``make crossings``, stress at every crossing: 0 SOA events at ``ff_low`` and ``ss_bcs`` and at every other crossing, ``ff_wcs`` included, met (``make crossings`` on commit ce75952).
+     - ``make crossings``, stress at every crossing: 0 SOA events at ``ff_low`` and ``ss_bcs`` and at every other crossing, ``ff_wcs`` included, met (``make crossings`` on commit b8b786f).
    * - E4
      - ``stress`` at ff with vcc at 3.135 V and ``vdd_logic`` at 1.32 V stops at 47.40 ns
        with "timestep too small", as ``en_late`` rises in the hold phase of the running
@@ -277,7 +277,7 @@ commit 933655c (``.ci/run`` from a clean clone), and those of the crossings from
      - Crossing rows ``hbt_breakdown_late_hold`` and ``late_phase_hold`` (ff, 3.135 V,
        ``vdd_logic`` 1.32 V) and ``hbt_breakdown_late_hold_delayed`` and
        ``late_phase_hold_delayed`` (ss, clock 4 ns later), with ``en_late`` between 5.5
-       and 9.5 ns after a track edge: 0 SOA events, with ``en_late`` 7.42 ns and 7.34 ns after a track edge, met. The stop at ``ff_wcs`` with the clock parked in hold came back once the stress deck stepped 20 ps, and ``ff_low_logic_high`` stopped at 15 ps; at 10 ps every crossing runs through (``make crossings`` on commit ce75952).
+       and 9.5 ns after a track edge: 0 SOA events, with ``en_late`` 7.42 ns and 7.33 ns after a track edge, met. The stop at ``ff_wcs`` with the clock parked in hold came back once the stress deck stepped 20 ps, and ``ff_low_logic_high`` stopped at 15 ps; at 10 ps every crossing runs through (``make crossings`` on commit b8b786f).
    * - E5
      - Three attempts at the ``hv_gate`` row are recorded, and a rail-to-rail stage puts
        the whole supply across the gate of its on device or from gate to drain of its

@@ -772,5 +772,9 @@ With the npn13G2v switches, the schematic's own switch pairs no longer need ``se
 pedestal from 0.08 mV to 0.17 mV, THD from -67.09 dBc to -67.31 dBc and the feedthrough
 by 0.006 dB (``signoff sim ... --schematic``, and the same decks edited).
 
+``make crossings`` on commit b8b786f ran every case through, with 0 SOA events in every
+stress run. Its worst THD is -57.56 dBc (ff, mismatch sample 3) against -58.17 dBc
+before, and its lowest bandwidth 6.72 GHz (``ff_wcs``) against 6.77 GHz.
+
 The stress deck now runs to 312 ns instead of 200 ns, and took 360 to 400 s a corner
 alone on the machine.
