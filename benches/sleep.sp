@@ -51,12 +51,11 @@ Cload_p outp 0 0.5p
 Cload_n outn 0 0.5p
 
 * no rshunt: a shunt on every node would outweigh the power-down keeper when cold
-* The largest step is 1 ns: the figure is a current averaged over half a
-* microsecond, and the clock edges still set the steps while the block runs.
 * maxwarns: ngspice stops printing SOA lines of a kind after 5 unless told otherwise
-* Trapezoidal integration: with gear, ngspice stopped at a track edge of the running
-* clock at ff with a largest step of 0.5 ns or 1 ns, and 0.1 ns doubled the run. The
-* currents came out 1.5 to 2.4 % higher than with gear at the same corners.
+* Trapezoidal integration with steps of at most 0.2 ns: at ff ngspice stopped at a
+* track edge of the running clock with gear at 0.5 ns and 1 ns and with trap at 1 ns,
+* and in the wake with trap at 0.5 ns. Trap's currents came out 1.5 to 2.4 % higher
+* than gear's at the same corners.
 .option method=trap reltol=1e-4 warn=1 maxwarns=1000000
 .control
 set wr_singlescale
@@ -68,7 +67,7 @@ save xdut.b_p xdut.b_n xdut.d_p xdut.d_n xdut.h_p xdut.h_n xdut.vcf xdut.vhc xdu
 save xdut.tail_p xdut.tail_n xdut.tail_sp xdut.tail_sn xdut.xcore.hc_p xdut.xcore.hc_n
 save xdut.xbuf.col_p xdut.xbuf.col_n xdut.xbuf.rep xdut.xbuf.em
 save xdut.xbias.npn_base xdut.xbias.ref_emitter xdut.xbias.tail_p_emitter xdut.xbias.tail_n_emitter
-tran 20p $&tstop 0 1n
+tran 20p $&tstop 0 0.2n
 wrdata sleep.txt all
 echo "t_sleep $&tsleep" > sleep.params
 echo "t_measure $&tmeasure" >> sleep.params

@@ -776,5 +776,14 @@ by 0.006 dB (``signoff sim ... --schematic``, and the same decks edited).
 stress run. Its worst THD is -57.56 dBc (ff, mismatch sample 3) against -58.17 dBc
 before, and its lowest bandwidth 6.72 GHz (``ff_wcs``) against 6.77 GHz.
 
+The first CI run of the kept core (commit 354a6d9) failed only on the sleep bench at ff,
+which stopped with "timestep too small" at 60 ns, exactly at a track edge of the running
+clock, as in Sleep bench stopped at a clock edge at ff (above). Its netlist, run directly
+in ngspice, stopped at the same instant with ``trtol=1``, with ``chgtol=1e-16`` and with
+gear at a 0.5 ns largest step, and in the wake (27.3 ns) with trap at 0.5 ns. With trap
+at 0.2 ns it ran through at tt, ss and ff in 197 s, 201 s and 229 s (159 s and 163 s at
+tt and ss at 1 ns), with 1.305, 1.156 and 2.816 uA, a held gain of 0.61, 0.62 and 0.60
+and no SOA event. The sleep deck now steps at most 0.2 ns.
+
 The stress deck now runs to 312 ns instead of 200 ns, and took 360 to 400 s a corner
-alone on the machine.
+alone on the machine, and 388 s on average in that CI run.
