@@ -260,12 +260,10 @@ figures are in the results table and in the crossings record (``runs/crossings.t
   and is printed unmet with its best figure. The kit characterises its own IO cells, which
   drive the same hv devices from rail to rail, with their 3.3 V supply at up to 3.6 V.
 
-Two stretch rows are missed. They are printed and gate nothing:
+One stretch row is missed. It is printed and gates nothing:
 
 - Output noise misses 400 uV at every corner. ngspice has no periodic noise analysis, so
   the figure is an estimate: the track-mode ``.noise`` at the hold nodes integrated to
   200 GHz, where it has settled and already holds kT/C, plus the output buffer's own noise
   in hold integrated to 2 THz, where that has settled. The specification's recipe (20 GHz
   plus kT/C) misses too. The split input tails dominate it.
-- The untrimmed pedestal passes 3 mV in some of the 10 mismatch samples. The spread
-  comes from the switch pairs and then the followers.

@@ -85,16 +85,17 @@ schematic run (the sign-off run of the first cut) or ``make optable`` (schematic
        THD margin.
      - minor
      - 4.5 mA switch current, a light ``b`` node, THD kept per corner.
-     - ``capture`` at every corner on the extracted core: -61.01 dBc worst (ff), met.
+     - ``capture`` at every corner on the extracted core: -59.76 dBc worst (ff), met
+       (CI run of commit 354a6d9).
    * - R8
      - The split tails put their noise straight across the pair (0.7 to 0.9 mV), and
        the 10 % HBT area mismatch gives a 2 to 3 mV pedestal.
      - minor
      - Budgets corrected. ``noise`` lists the largest contributors, and ``pedestal``
        runs its mismatch samples.
-     - ``noise``, taken at the hold nodes and integrated until it settles: 514 uV worst
-       (ff), missed. ``pedestal``: 7.44 mV worst of 10 mismatch samples, missed
-       (stretch rows).
+     - ``noise``, taken at the hold nodes and integrated until it settles: 518 uV worst
+       (ff), missed. ``pedestal``: 2.36 mV worst of 10 mismatch samples, met (stretch
+       rows, CI run of commit 354a6d9).
    * - R9
      - The main batch is 80 to 110 CPU minutes, and control logic on transistors in
        every deck would multiply it.
