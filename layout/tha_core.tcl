@@ -34,9 +34,8 @@ set v_half(cascode) 4.35
 set v_centre_x 7.38
 set v_c_half 4.68
 set v_b_half 4.035
+set v_bar_half 0.325       ;# half height of either bar
 foreach kind {track cascode} {
-    set v_c_lo($kind) [expr {$v_half($kind) - 2.1}]
-    set v_c_hi($kind) [expr {$v_half($kind) - 1.45}]
     set v_c_mid($kind) [expr {$v_half($kind) - 1.775}]
     set v_b_mid($kind) [expr {1.775 - $v_half($kind)}]
 }
@@ -205,15 +204,15 @@ foreach side {-1 1} {
     via 2 3 [xat $side -2.1] $y_hold
 
     # cascode: collector outwards to b, emitter on hc
-    tap $side $y_cascode -$v_c_half -5.0 [expr {$y_cascode + $v_c_lo(cascode)}] \
-        [expr {$y_cascode + $v_c_hi(cascode)}]
+    set y [expr {$y_cascode + $v_c_mid(cascode)}]
+    tap $side $y_cascode -$v_c_half -5.0 [expr {$y - $v_bar_half}] [expr {$y + $v_bar_half}]
     via 2 3 [xat $side 2.3] $y_cascode
 
     # bases run in on metal 1 and meet their mirror at x = 0
     hrect $side m1 $bar(x4) [expr {$y_hold + $b_lo}] $column [expr {$y_hold + $b_hi}]
     foreach kind {track cascode} y [list $y_track $y_cascode] {
-        hrect $side m1 $v_b_half [expr {$y + $v_b_mid($kind) - 0.325}] \
-            $column [expr {$y + $v_b_mid($kind) + 0.325}]
+        set y_bar [expr {$y + $v_b_mid($kind)}]
+        hrect $side m1 $v_b_half [expr {$y_bar - $v_bar_half}] $column [expr {$y_bar + $v_bar_half}]
     }
 }
 
