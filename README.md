@@ -22,41 +22,41 @@ The table below is written by `make datasheet` from the last `signoff run signof
 
 <!-- results table: written by doc/results.py, not by hand -->
 
-`signoff run signoff/tha.toml` of 2026-12-21 20:29 UTC (run folder `build/signoff/tha`) ended with SIGNOFF OPEN. When this table was written, the tree that holds the run was at commit 933655cf55e2 (clean), and every input of the run was unchanged there.
+`signoff run signoff/tha.toml` of 2026-12-22 05:00 UTC (run folder `build/signoff/tha`) ended with SIGNOFF OPEN. When this table was written, the tree that holds the run was at commit 8c79c6a8308a (clean), and every input of the run was unchanged there.
 
-`signoff run signoff/tha_core.toml` of 2026-12-21 20:06 UTC (run folder `build/signoff/tha_core`) ended with SIGNOFF PASS. When this table was written, the tree that holds the run was at commit 933655cf55e2 (clean), and every input of the run was unchanged there.
+`signoff run signoff/tha_core.toml` of 2026-12-22 04:47 UTC (run folder `build/signoff/tha_core`) ended with SIGNOFF PASS. When this table was written, the tree that holds the run was at commit 8c79c6a8308a (clean), and every input of the run was unchanged there.
 
 | Row | Limit | Typical (tt) | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|---|
-| THD, 32 coherent samples at 100 MS/s, 1.015625 GHz, 0.5 Vppd, extracted core (`thd`) | at most -50 dBc | -67.719 | -60.926 | ff | extracted core | met on the extracted core |
-| THD as above, fixed-seed mismatch samples (`thd_mismatch`) | at most -50 dBc | -68.276 to -64.43 | -64.43 | tt, sample 3 | extracted core | met on the extracted core |
-| Track-mode -3 dB bandwidth, input pins to hold capacitors, extracted core (`bandwidth`) | at least 3 GHz | 8.7186 | 7.7965 | ss | extracted core | met on the extracted core |
-| Hold-mode feedthrough at 1 GHz, extracted core (`feedthrough`) | at most -50 dB | -60.498 | -60.15 | ss | extracted core | met on the extracted core |
-| Hold-mode feedthrough as above, fixed-seed mismatch samples (`feedthrough_mismatch`) | at most -50 dB | -62.592 to -53.146 | -53.146 | tt, sample 1 | extracted core | met on the extracted core |
-| First sample 50 ns or later after power-down release, 200 mV differential DC input, error from settled value (`wakeup`) | at most 2.5 mV | 0.0072807 | 0.047201 | ff | extracted core, logic on kit cells | met on the extracted core |
-| Power-down current from every supply and the reference pin (the fast corner is 3.465 V and 105 C) (`powerdown_current`) | at most 5 uA | 1.2225 | 2.8685 | ff | extracted core, logic on kit cells | met on the extracted core |
-| Active power, clock running at 100 MS/s (`active_power`) | at most 80 mW | 58.566 | 58.566 | tt | extracted core | met on the extracted core |
-| Whole circuit samples a 15.625 MHz, 0.5 Vppd sine: SINAD of 32 held output samples, typical corner (`function_tt`) | at least 44 dB | 70.333 | 70.333 | tt | extracted core | met on the extracted core |
-| Whole circuit samples a 15.625 MHz, 0.5 Vppd sine: SINAD of 32 held output samples (`function`) | at least 44 dB | 70.333 | 66.114 | ff | extracted core | met on the extracted core |
-| Track-mode response peaking, input pins to hold capacitors and to outputs, to 20 GHz (`stability`) | at most 1 dB | 0.21575 | 0.21575 | tt | extracted core | met on the extracted core |
+| THD, 32 coherent samples at 100 MS/s, 1.015625 GHz, 0.5 Vppd, extracted core (`thd`) | at most -50 dBc | -67.621 | -59.763 | ff | extracted core | met on the extracted core |
+| THD as above, fixed-seed mismatch samples (`thd_mismatch`) | at most -50 dBc | -68.753 to -64.587 | -64.587 | tt, sample 3 | extracted core | met on the extracted core |
+| Track-mode -3 dB bandwidth, input pins to hold capacitors, extracted core (`bandwidth`) | at least 3 GHz | 8.6618 | 7.7552 | ss | extracted core | met on the extracted core |
+| Hold-mode feedthrough at 1 GHz, extracted core (`feedthrough`) | at most -50 dB | -60.578 | -60.241 | ss | extracted core | met on the extracted core |
+| Hold-mode feedthrough as above, fixed-seed mismatch samples (`feedthrough_mismatch`) | at most -50 dB | -62.535 to -52.563 | -52.563 | tt, sample 1 | extracted core | met on the extracted core |
+| First sample 50 ns or later after power-down release, 200 mV differential DC input, error from settled value (`wakeup`) | at most 2.5 mV | 0.0010791 | 0.033695 | ff | extracted core, logic on kit cells | met on the extracted core |
+| Power-down current from every supply and the reference pin (the fast corner is 3.465 V and 105 C) (`powerdown_current`) | at most 5 uA | 1.222 | 2.864 | ff | extracted core, logic on kit cells | met on the extracted core |
+| Active power, clock running at 100 MS/s (`active_power`) | at most 80 mW | 58.734 | 58.734 | tt | extracted core | met on the extracted core |
+| Whole circuit samples a 15.625 MHz, 0.5 Vppd sine: SINAD of 32 held output samples, typical corner (`function_tt`) | at least 44 dB | 70.962 | 70.962 | tt | extracted core | met on the extracted core |
+| Whole circuit samples a 15.625 MHz, 0.5 Vppd sine: SINAD of 32 held output samples (`function`) | at least 44 dB | 70.962 | 66.706 | ff | extracted core | met on the extracted core |
+| Track-mode response peaking, input pins to hold capacitors and to outputs, to 20 GHz (`stability`) | at most 1 dB | 0.21424 | 0.21424 | tt | extracted core | met on the extracted core |
 | HBT safe-operating-area warnings (Vce, Vbe, Vbc over the kit's limits) through power-down, wake-up and a 1 Vppd 1 GHz overdrive (`hbt_breakdown`) | at most 0 | 0 | 0 | tt | extracted core, logic on kit cells | met on the extracted core |
-| Error-and-noise model against the transistors: THD at 1.015625 GHz (`model_agreement`) | at most 3 dB | 1.5083 | 1.5083 | tt | model against transistors | met against the transistors |
+| Error-and-noise model against the transistors: THD at 1.015625 GHz (`model_agreement`) | at most 3 dB | 0.94376 | 0.94376 | tt | model against transistors | met against the transistors |
 | Control logic: failures of the self-checking bench (`logic_bench`) | at most 0 | 0 | 0 | tt | RTL and gates, Icarus | met |
 | Control logic: outputs that are unknown after reset, in Icarus (`logic_reset`) | at most 0 | 0 | 0 | tt | RTL and gates, Icarus | met |
 | Control logic: violations after routing in the stock OpenROAD flow (`logic_route`) | at most 0 | 0 | 0 | tt | OpenROAD flow | met |
 | Control logic: worst setup or hold slack at the slow Liberty corner, 5% derate (`logic_slack_slow`) | at least 0 ns | 0.4171 | 0.4171 | tt | OpenROAD flow | met |
 | Control logic: worst setup or hold slack at the fast Liberty corner, 5% derate (`logic_slack_fast`) | at least 0 ns | 0.1439 | 0.1439 | tt | OpenROAD flow | met |
-| Held-sample output noise, an estimate: track-mode .noise at the hold nodes integrated until it has settled, which holds kT/C, plus the output buffer in hold; the recipe of track-mode noise to 20 GHz plus kT/C is printed beside it (`noise`) | at most 400 uV | 486.29 | 518.4 | ff | extracted core | missed on the extracted core (stretch) |
-| Untrimmed differential pedestal (`pedestal`) | at most 3 mV | 0.54016 to 4.6457 | 4.6457 | tt, sample 1 | extracted core | missed on the extracted core (stretch) |
+| Held-sample output noise, an estimate: track-mode .noise at the hold nodes integrated until it has settled, which holds kT/C, plus the output buffer in hold; the recipe of track-mode noise to 20 GHz plus kT/C is printed beside it (`noise`) | at most 400 uV | 483.1 | 518.27 | ff | extracted core | missed on the extracted core (stretch) |
+| Untrimmed differential pedestal (`pedestal`) | at most 3 mV | 0.32419 to 2.3584 | 2.3584 | tt, sample 4 | extracted core | met on the extracted core (stretch) |
 | HBT safe-operating-area warnings while vcc ramps from 0 V in 10 ns or 10 us with en low, with and without vdd_logic (`startup_soa`) | at most 0 | 0 | 0 | tt, logic=0, tramp=10n | extracted core | met on the extracted core |
-| Power-down current from every supply and the reference pin, 1 to 2 us after the vcc ramp, en low (`startup_current`) | at most 5 uA | 0.23468 to 0.49651 | 1.0969 | ff, logic=1, tramp=10n | extracted core | met on the extracted core |
-| Smallest voltage from vcc to the higher output over the 1.015625 GHz capture, left to the output current sources (knee near 0.2 V) (`output_headroom`) | at least 0.4 V | 0.4848 | 0.471 | ss | extracted core | met on the extracted core |
-| Power-down current from every supply and the reference pin, 1.5 to 2 us after a wake, a run and a return to power-down (`sleep_current`) | at most 5 uA | 1.3103 | 2.8416 | ff | extracted core, logic on kit cells | met on the extracted core |
+| Power-down current from every supply and the reference pin, 1 to 2 us after the vcc ramp, en low (`startup_current`) | at most 5 uA | 0.2349 to 0.50031 | 1.097 | ff, logic=1, tramp=10n | extracted core | met on the extracted core |
+| Smallest voltage from vcc to the higher output over the 1.015625 GHz capture, left to the output current sources (knee near 0.2 V) (`output_headroom`) | at least 0.4 V | 0.49312 | 0.47966 | ss | extracted core | met on the extracted core |
+| Power-down current from every supply and the reference pin, 1.5 to 2 us after a wake, a run and a return to power-down (`sleep_current`) | at most 5 uA | 1.3047 | 2.8159 | ff | extracted core, logic on kit cells | met on the extracted core |
 | HBT safe-operating-area warnings through a wake, a run and a return to power-down with the sample clock parked in hold (`sleep_soa`) | at most 0 | 0 | 0 | tt | extracted core, logic on kit cells | met on the extracted core |
 | Largest gate-source or gate-drain voltage of any hv MOS device through power-down, wake-up and overdrive, against the 3.3 V maximum of the SG13G2 Process Specification (sections 2.4 and 2.5) (`hv_gate`) | at most 3.3 V | 3.3806 | 3.5405 | ff | extracted core, logic on kit cells | missed on the extracted core, out of reach after three attempts, pending |
-| Error-and-noise model's THD at 1.015625 GHz, 0.5 Vppd, 32 coherent samples at 100 MS/s, fitted at the corner (`model_thd`) | at most -50 dBc | -69.228 | -69.228 | tt | model against transistors | met against the transistors |
-| Time from the rise of wake to the rise of ready, wake_cycles = 5, logic clock at 100 MHz: ready must not come before the wake-up row's 50 ns (`wake_ready`) | at least 50 ns | 73.345 | 73.242 | ff | extracted core, logic on kit cells | met on the extracted core |
-| Hold-mode feedthrough at 1 GHz, 0.5 Vppd input, with the core drawn and extracted and the other blocks on their schematics (`core_feedthrough`) | at most -50 dB | -60.498 | -60.15 | ss | extracted core | met |
+| Error-and-noise model's THD at 1.015625 GHz, 0.5 Vppd, 32 coherent samples at 100 MS/s, fitted at the corner (`model_thd`) | at most -50 dBc | -68.565 | -68.565 | tt | model against transistors | met against the transistors |
+| Time from the rise of wake to the rise of ready, wake_cycles = 5, logic clock at 100 MHz: ready must not come before the wake-up row's 50 ns (`wake_ready`) | at least 50 ns | 73.344 | 73.242 | ff | extracted core, logic on kit cells | met on the extracted core |
+| Hold-mode feedthrough at 1 GHz, 0.5 Vppd input, with the core drawn and extracted and the other blocks on their schematics (`core_feedthrough`) | at most -50 dB | -60.578 | -60.241 | ss | extracted core | met |
 
 Sources: _extracted core_ is the whole circuit with `tha_core` simulated from its extracted layout and every other block from its schematic, _logic on kit cells_ adds `tha_control` as the kit's standard cells on transistors, and _RTL and gates, Icarus_ is the wake sequencer's testbench and reset test.
 
