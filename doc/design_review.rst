@@ -228,7 +228,7 @@ A second review of the built design reproduced the 1 GHz THD with its own harmon
 reran ``sleep`` and ``stress`` at a few points, and tried the set-up on a stock Python.
 Its findings and what became of them are below. The statuses come from the CI run of
 commit 933655c (``.ci/run`` from a clean clone), and those of the crossings from
-``make crossings`` on commit b8b786f, which has the same circuits and decks.
+``make crossings`` on commit b8b786f, which has the same circuits and the same decks of the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -313,11 +313,11 @@ commit 933655c (``.ci/run`` from a clean clone), and those of the crossings from
        decided it.
      - Design failures.
    * - E9
-     - An overdrive whose phase walks past the clock edges puts ``Qt`` at 1.66 V at ff.
-       At 1 GHz ``stress`` met one phase.
+     - An overdrive walking past the clock edges puts ``Qt`` at 1.66 V at ff. At
+       1 GHz ``stress`` met one phase.
      - serious
      - ``Qt`` on npn13G2v (2.2 V), overdrive over 16 phases.
-     - ``hbt_breakdown``: 0 at every corner, met.
+     - ``hbt_breakdown``: 0 at every corner, met (CI, 8c79c6a).
 
 Plan review of the clock receiver
 ---------------------------------

@@ -74,7 +74,7 @@ Four faults are planted, each a patch applied to a copy: the base line strapped 
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. It is the track-mode `.noise` at the hold nodes, integrated to 200 GHz and scaled to the output, plus the output buffer's own noise in hold, integrated to 2 THz. The held sample keeps the track-mode noise of the instant it was taken, so the integral must reach past the follower's emitter pole near 27 GHz, and the bench prints it at 100 GHz as well to show that it has settled. That sum already holds the follower's kT/C on the hold capacitance, so kT/C is not added again. The buffer's noise in hold falls much more slowly, because the gate, junction and well resistances of its hv PMOS devices reach the outputs through their own capacitances, so its sweep goes on to 2 THz and the bench prints it at 1 THz as well. The specification's recipe, track-mode noise to 20 GHz plus kT/C, with the buffer's noise in hold also taken to 20 GHz, is printed beside it as `noise_20ghz_ktc_uv`. Feedthrough is referred to the track-mode output at the same frequency, so the buffer's roll-off at 1 GHz does not flatter it.
 
-The corner crossings (slow and cold, fast and hot at low supply, cold at high supply with both domains high, passives against transistors, input common mode at 1.45 V and 1.55 V, the worst THD mismatch seed at ff, and `en_late` rising in the hold phase of the running clock at ff with 3.135 V and at ss with the clock 4 ns later) are run by `make crossings` outside CI and recorded in `runs/crossings.txt`. The record was last made on commit b8b786f, which holds the present circuits and decks. Every run in it has figures and meets its rows. The SOA count is 0 in every stress run, with the overdrive at 16 phases of the clock edges, also at the two crossings where the track switch `Qt_p` used to pass 1.6 V on entering power-down and at ff with the wcs passives, whose second wake, with the clock parked in hold, had stopped ngspice at larger steps. In both cases built for it, `en_late` rose 7.3 to 7.4 ns after a track edge, in the hold phase, with no SOA event (design failures, Track switch over 1.6 V on entering power-down at two crossings). The worst THD there is -57.56 dBc, the third mismatch sample at ff.
+The corner crossings (slow and cold, fast and hot at low supply, cold at high supply with both domains high, passives against transistors, input common mode at 1.45 V and 1.55 V, the worst THD mismatch seed at ff, and `en_late` rising in the hold phase of the running clock at ff with 3.135 V and at ss with the clock 4 ns later) are run by `make crossings` outside CI and recorded in `runs/crossings.txt`. The record was last made on commit b8b786f, which holds the present circuits and the decks that it runs. Every run in it has figures and meets its rows. The SOA count is 0 in every stress run, with the overdrive at 16 phases of the clock edges, also at the two crossings where the track switch `Qt_p` used to pass 1.6 V on entering power-down and at ff with the wcs passives, whose second wake, with the clock parked in hold, had stopped ngspice at larger steps. In both cases built for it, `en_late` rose 7.3 to 7.4 ns after a track edge, in the hold phase, with no SOA event (design failures, Track switch over 1.6 V on entering power-down at two crossings). The worst THD there is -57.56 dBc, the third mismatch sample at ff.
 
 The `sleep` bench wakes the block, runs it, returns it to power-down with the sample clock parked in hold and the logic clock running, and measures every supply 1.5 to 2 us later. It also prints how long the current takes to fall within 5 uA after `en` falls, and counts the SOA events of the whole cycle (row `sleep_soa`). The bench fails unless the block really ran while awake: both clock pins must sit within 50 mV of their levels, the held output must follow the input with a gain of 0.45 to 0.8, and vcc must draw 14 to 22 mA while `ready` is high. The stress bench likewise fails unless every wake raises `en_late`, and prints the clock phase in which it rose.
 
