@@ -34,7 +34,9 @@ entering power-down the cascode's collector follows ``b`` to vcc within 2 ns whi
 emitter lags.
 On waking, the rails and the input stage start first, gated sinks pull each hold node
 down to its working level, and the switch tails start about 20 ns later. The gain from
-the input pins to the held output is about 0.6.
+the input pins to the held output is about 0.6 at low input frequencies. It rises with
+frequency, because the output buffer pulls each hold node after the hold edge, so
+captures near 1 GHz and above read high.
 
 The sampling core (followers, dummies, switch pairs and hold capacitors) is drawn from
 the kit's own cells and is described in the layout document (Drawn sampling core). Every
@@ -62,7 +64,8 @@ Pins
      - supply of the level shifter's input side and of ``tha_control``
    * - ``inp``, ``inn``
      - 1.5 V common mode, 0.5 Vppd differential full scale
-     - input, DC-coupled
+     - input, DC-coupled; stays at its 1.5 V common mode, within full scale, whenever
+       vcc is up, in power-down too
    * - ``clkp``, ``clkn``
      - high vcc - 1.75 V, low vcc - 2.15 V
      - sample clock, 100 MHz, ``clkp`` high is track
@@ -125,8 +128,16 @@ falls within 5 uA some 40 to 80 ns after ``en`` falls, and the ``sleep`` bench h
 its limit 1.5 to 2 us later. The clock pins may then sit anywhere from
 vcc - 2.3 V to vcc - 1.5 V. From the rise of ``en`` on, the clock must run, or be parked
 in hold (``clkn`` high). A clock parked in track through a wake overstresses the hold
-switches (design failures document, Hold switches over 1.6 V when waking in track). If
-``vdd_logic`` is lost, the level shifter falls to power-down by itself.
+switches (design failures document, Hold switches over 1.6 V when waking in track).
+
+Hold ``en`` low while vcc ramps, and drive the input from a source on vcc, so that it
+comes up with vcc. With ``en`` high during the ramp, or with the input driven before vcc,
+HBTs pass their ratings. The input stays at its 1.5 V common mode, within full scale,
+whenever vcc is up, in power-down too. Lower ``en`` before ``vdd_logic`` is removed. If
+``vdd_logic`` is absent while ``en`` is low, the level shifter holds the block in
+power-down. Losing it while ``en`` is high takes the input pair's npn tails past their
+Vce rating (design failures document, HBTs over their ratings at power-up, asleep and
+on losing vdd_logic).
 
 The first sample taken 50 ns or later after ``en`` rises is within 2.5 mV of its settled
 value. ``tha_control`` turns this into a ``ready`` flag.

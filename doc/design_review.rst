@@ -318,6 +318,12 @@ commit 933655c (``.ci/run`` from a clean clone), and those of the crossings from
      - serious
      - ``Qt`` on npn13G2v (2.2 V), overdrive over 16 phases.
      - ``hbt_breakdown``: 0 at every corner, met (CI, 8c79c6a).
+   * - E10
+     - The datasheet gave no power-up order or asleep input level, a safe loss of
+       ``vdd_logic``, and a held gain of 0.6 at every frequency.
+     - serious
+     - The order and input level stated; the other two narrowed.
+     - None: conditions of use.
 
 Plan review of the clock receiver
 ---------------------------------

@@ -787,3 +787,39 @@ and no SOA event. The sleep deck now steps at most 0.2 ns.
 
 The stress deck now runs to 312 ns instead of 200 ns, and took 360 to 400 s a corner
 alone on the machine, and 388 s on average in that CI run.
+
+HBTs over their ratings at power-up, asleep and on losing vdd_logic
+-------------------------------------------------------------------
+
+The datasheet gave no order for ``en`` or the input while vcc ramps, no input level in
+power-down, and said that a lost ``vdd_logic`` took the block to power-down by itself.
+Single runs of the start-up deck with one condition changed, on the extracted core of
+the CI run of 8c79c6a at tt, ss and ff and not kept as benches, showed:
+
+* ``en`` high through a 10 ns ramp: the input pair's npn tails pass 1.6 V at every
+  corner (none at a 10 us ramp).
+* The input driven at 1.6 V and 1.4 V from 50 ohm before vcc, ``en`` low: the input
+  cascodes and their replica pass the reverse Vbe limit at tt and ff, ``Qin_n`` passes
+  1.6 V at ff, and ss found no operating point.
+* The input pins at 0 V through the ramp: the input pair passes 1.6 V at ff.
+* ``vdd_logic`` and ``en`` falling to 0 V in 20 ns with the block awake and the clock in
+  hold: the input pair's npn tails pass 1.6 V at every corner, and the hold cascodes
+  2.2 V at tt and ss. ``en_hv`` then falls slowly through the level shifter's weak
+  pull-up, so the bias cell's power-down runs out of order.
+
+The start-up bench's own conditions (``en`` low, the input at common mode from a driver
+on vcc) meet every rating. The circuit is unchanged; the datasheet and the pins tables
+now state the order and the input level, and narrow the loss of ``vdd_logic`` to ``en``
+low.
+
+Held gain read as 0.6 near 1 GHz
+--------------------------------
+
+The documents gave the held gain as about 0.6 at every frequency. In the CI run of
+8c79c6a at tt, ``capture`` holds a fundamental of 0.153 V at 15.625 MHz and 0.179 V at
+1.015625 GHz from a 0.25 V differential source amplitude, a gain of 0.61 and 0.72, while
+``track_ac`` puts the hold nodes' track response at most 0.21 dB above its 10 MHz value.
+The rise is made after the hold edge: each output follower's gate capacitance joins its
+hold node to the lagging output, which pulls the hold node as it settles. The documents
+now give 0.6 for low input frequencies and say that captures near 1 GHz and above read
+high.

@@ -48,7 +48,7 @@ The table below is written by `make datasheet` from the last `signoff run signof
 | Control logic: worst setup or hold slack at the fast Liberty corner, 5% derate (`logic_slack_fast`) | at least 0 ns | 0.1439 | 0.1439 | tt | OpenROAD flow | met |
 | Held-sample output noise, an estimate: track-mode .noise at the hold nodes integrated until it has settled, which holds kT/C, plus the output buffer in hold; the recipe of track-mode noise to 20 GHz plus kT/C is printed beside it (`noise`) | at most 400 uV | 483.1 | 518.27 | ff | extracted core | missed on the extracted core (stretch) |
 | Untrimmed differential pedestal (`pedestal`) | at most 3 mV | 0.32419 to 2.3584 | 2.3584 | tt, sample 4 | extracted core | met on the extracted core (stretch) |
-| HBT safe-operating-area warnings while vcc ramps from 0 V in 10 ns or 10 us with en low, with and without vdd_logic (`startup_soa`) | at most 0 | 0 | 0 | tt, logic=0, tramp=10n | extracted core | met on the extracted core |
+| HBT safe-operating-area warnings while vcc ramps from 0 V in 10 ns or 10 us with en low and the input at its common mode from a driver on vcc, with and without vdd_logic (`startup_soa`) | at most 0 | 0 | 0 | tt, logic=0, tramp=10n | extracted core | met on the extracted core |
 | Power-down current from every supply and the reference pin, 1 to 2 us after the vcc ramp, en low (`startup_current`) | at most 5 uA | 0.2349 to 0.50031 | 1.097 | ff, logic=1, tramp=10n | extracted core | met on the extracted core |
 | Smallest voltage from vcc to the higher output over the 1.015625 GHz capture, left to the output current sources (knee near 0.2 V) (`output_headroom`) | at least 0.4 V | 0.49312 | 0.47966 | ss | extracted core | met on the extracted core |
 | Power-down current from every supply and the reference pin, 1.5 to 2 us after a wake, a run and a return to power-down (`sleep_current`) | at most 5 uA | 1.3047 | 2.8159 | ff | extracted core, logic on kit cells | met on the extracted core |
@@ -104,13 +104,15 @@ The project needs the sign-off tool `signoff`, ngspice 45, Magic, KLayout (with 
 |---|---|---|
 | vcc, vee | 3.135 V to 3.465 V, 0 V | analog supply, ground and substrate |
 | vdd_logic | 1.08 V to 1.32 V | supply of the level shifter's input side and of `tha_control` |
-| inp, inn | 1.5 V common mode, 0.5 Vppd differential full scale | input, DC-coupled |
+| inp, inn | 1.5 V common mode, 0.5 Vppd differential full scale | input, DC-coupled; stays at its 1.5 V common mode, within full scale, whenever vcc is up, in power-down too |
 | clkp, clkn | high vcc - 1.75 V, low vcc - 2.15 V; in power-down each anywhere from vcc - 2.3 V to vcc - 1.5 V | sample clock, 100 MHz, `clkp` high is track; from the rise of `en` it must run or be parked in hold (`clkn` high) |
 | iref | 100 uA into the pin | bias reference, pulled to vcc in power-down |
 | en | 1.2 V CMOS, high is active | enable, from `tha_control` |
 | outp, outn | about vcc - 0.4 V common mode | held output, 0.5 pF load per pin |
 
-The gain from the input pins to the held output is about 0.6. The held differential output is valid 0.5 ns before the next track edge.
+Hold en low while vcc ramps, and drive the input from a source on vcc, so that it comes up with vcc. With en high during the ramp, or with the input driven before vcc, HBTs pass their ratings. Lower en before `vdd_logic` is removed. If `vdd_logic` is absent while en is low, the level shifter holds the block in power-down. Losing it while en is high takes the input pair's npn tails past their Vce rating.
+
+The gain from the input pins to the held output is about 0.6 at low input frequencies. It rises with frequency, because the output buffer pulls each hold node after the hold edge, so captures near 1 GHz and above read high. The held differential output is valid 0.5 ns before the next track edge.
 
 ## Blocks
 
@@ -120,7 +122,7 @@ The gain from the input pins to the held output is about 0.6. The held different
 | `tha_core` | `spice/tha_core.spice` | per side: follower (2 x Nx = 4), dummy (3 x Nx = 3), npn13G2v track switch (Nx = 4, le = 4 um), hold switch with its npn13G2v cascode, 1 pF cap_cmim in two units; drawn in Magic by `layout/tha_core.tcl` and simulated from its extraction |
 | `tha_output_buffer` | `spice/tha_output_buffer.spice` | hv PMOS source followers (400 um) with their n-wells on their sources, 0.5 mA hv PMOS current sources, and a long PMOS diode on each output that holds it in power-down |
 | `tha_bias` | `spice/tha_bias.spice` | cascoded NMOS mirror from `iref`, npn tails for the input pair, hv NMOS tails elsewhere, `vcf`, `vhc` and `vcasn`, power-down switches, the power-down keeper that holds `vcasn`, `vhc`, the tail nodes and the hold nodes, the `vcf` preload over a wake, and the delayed enable that starts the switch tails about 20 ns after the rest and stops them with the rest |
-| `tha_level_shifter` | `spice/tha_level_shifter.spice` | 1.2 V to 3.3 V level shifter that falls to power-down when `vdd_logic` is lost |
+| `tha_level_shifter` | `spice/tha_level_shifter.spice` | 1.2 V to 3.3 V level shifter that holds the block in power-down while `vdd_logic` is absent with `en` low |
 | `tha` | `spice/tha.spice` | top cell with estimated wire loads |
 | `tha_control` | `rtl/tha_control.sv` | wake sequencer in the 1.2 V domain: `en` from `wake` and `rst_n`, the kit's clock gate, a two-flop synchroniser and a counter loaded from `wake_cycles` that raises `ready`; synthesised onto the kit's standard cells, it runs as transistors in the wake, powerdown and stress decks |
 
