@@ -804,8 +804,9 @@ the CI run of 8c79c6a at tt, ss and ff and not kept as benches, showed:
 * The input pins at 0 V through the ramp: the input pair passes 1.6 V at ff.
 * ``vdd_logic`` and ``en`` falling to 0 V in 20 ns with the block awake and the clock in
   hold: the input pair's npn tails pass 1.6 V at every corner, and the hold cascodes
-  2.2 V at tt and ss. ``en_hv`` then falls slowly through the level shifter's weak
-  pull-up, so the bias cell's power-down runs out of order.
+  2.2 V at tt and ss. ``en_hv`` falls to a tenth of vcc only 130 to 160 ns later,
+  through the level shifter's weak pull-up, so the bias cell's power-down runs out of
+  order.
 
 The start-up bench's own conditions (``en`` low, the input at common mode from a driver
 on vcc) meet every rating. The circuit is unchanged; the datasheet and the pins tables
@@ -819,7 +820,8 @@ The documents gave the held gain as about 0.6 at every frequency. In the CI run 
 8c79c6a at tt, ``capture`` holds a fundamental of 0.153 V at 15.625 MHz and 0.179 V at
 1.015625 GHz from a 0.25 V differential source amplitude, a gain of 0.61 and 0.72, while
 ``track_ac`` puts the hold nodes' track response at most 0.21 dB above its 10 MHz value.
-The rise is made after the hold edge: each output follower's gate capacitance joins its
-hold node to the lagging output, which pulls the hold node as it settles. The documents
+The rise is therefore made after the hold edge. The coupling that can make it is each
+output follower's gate capacitance, which joins its hold node to the lagging output as
+that settles; no run has isolated it. The documents
 now give 0.6 for low input frequencies and say that captures near 1 GHz and above read
 high.
