@@ -141,32 +141,24 @@ set y_cascode [expr {$y_hold - 3.33 - 0.39 - $v_half(cascode)}]
 set y_cross [expr {$y_cascode - 4.93}]
 set bottom [expr {$y_cascode - 7.93}]
 
-proc place_npn {size side y} {
-    global offset
+# a cell with its origin dx inside the column edge and at origin_y, mirrored on the right
+proc place {cell side dx origin_y} {
+    set x [num [expr {[xat $side 0] + $side * $dx}]]
     if {$side < 0} {
-        getcell npn13G2_$size child 0 0 parent [num [expr {[xat $side 0] - $offset($size)}]] [num $y]
+        getcell $cell child 0 0 parent $x [num $origin_y]
     } else {
-        getcell npn13G2_$size h child 0 0 parent [num [expr {[xat $side 0] + $offset($size)}]] [num $y]
-    }
-}
-
-proc place_npn_v {cell kind side y} {
-    global v_centre_x v_half
-    set origin_y [num [expr {$y - $v_half($kind)}]]
-    if {$side < 0} {
-        getcell $cell child 0 0 parent [num [expr {[xat $side 0] - $v_centre_x}]] $origin_y
-    } else {
-        getcell $cell h child 0 0 parent [num [expr {[xat $side 0] + $v_centre_x}]] $origin_y
+        getcell $cell h child 0 0 parent $x [num $origin_y]
     }
 }
 
 foreach side {-1 1} {
     foreach device $rows y $row_y {
-        place_npn [lindex $device 1] $side $y
+        set size [lindex $device 1]
+        place npn13G2_$size $side $offset($size) $y
     }
-    place_npn_v npn13G2v_x4_le4 track $side $y_track
-    place_npn x4 $side $y_hold
-    place_npn_v npn13G2v_x4 cascode $side $y_cascode
+    place npn13G2v_x4_le4 $side $v_centre_x [expr {$y_track - $v_half(track)}]
+    place npn13G2_x4 $side $offset(x4) $y_hold
+    place npn13G2v_x4 $side $v_centre_x [expr {$y_cascode - $v_half(cascode)}]
 }
 
 # follower and dummy rows
