@@ -22,9 +22,9 @@ The table below is written by `make datasheet` from the last `signoff run signof
 
 <!-- results table: written by doc/results.py, not by hand -->
 
-`signoff run signoff/tha.toml` of 2026-12-22 05:44 UTC (run folder `build/signoff/tha`) ended with SIGNOFF OPEN. When this table was written, the tree that holds the run was at commit 89acbf7ba5bd (clean), and every input of the run was unchanged there.
+`signoff run signoff/tha.toml` of 2026-12-22 06:07 UTC (run folder `build/signoff/tha`) ended with SIGNOFF OPEN. When this table was written, the tree that holds the run was at commit aef5ff3a46bf (clean), and every input of the run was unchanged there.
 
-`signoff run signoff/tha_core.toml` of 2026-12-22 05:30 UTC (run folder `build/signoff/tha_core`) ended with SIGNOFF PASS. When this table was written, the tree that holds the run was at commit 89acbf7ba5bd (clean), and every input of the run was unchanged there.
+`signoff run signoff/tha_core.toml` of 2026-12-22 05:55 UTC (run folder `build/signoff/tha_core`) ended with SIGNOFF PASS. When this table was written, the tree that holds the run was at commit aef5ff3a46bf (clean), and every input of the run was unchanged there.
 
 | Row | Limit | Typical (tt) | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|---|
